@@ -1,0 +1,57 @@
+# ==============================================================================
+# Makefile    build, simulate and sign off the wolvane converter
+# ==============================================================================
+
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
+
+.PHONY: all netlists ramp test clean
+
+all: netlists build/netlist/comparator.spice
+
+# ------------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ------------------------------------------------------------------------------
+# xschem exits 1 without a netlist when HOME has no .xschem folder, so make it.
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $(abspath $<)
+	@grep -q '^\.subckt $*' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Comparator cell with its leaves
+# ------------------------------------------------------------------------------
+# The sign-off tool takes one file a cell, so the hand-written comparator is
+# joined with the leaf netlists that it instantiates.
+
+build/netlist/comparator.spice: netlist/comparator.spice build/netlist/sampler.spice \
+                                build/netlist/preamp.spice build/netlist/latch.spice
+	cat $^ > $@
+
+# ------------------------------------------------------------------------------
+# Typical ramp and CI
+# ------------------------------------------------------------------------------
+
+RAMP_RUN := build/signoff/wolvane.sim.ramp/spec/ramp/tt
+
+ramp: all
+	signoff sim signoff/wolvane.toml ramp --corner tt
+	$(PYTHON) -m wolvane.plot $(RAMP_RUN)/ramp.txt --png doc/ramp_tt.png --vdd 1.8 \
+	  --title "ramp at tt, 1.8 V, 27 C, 100 MS/s, schematic"
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

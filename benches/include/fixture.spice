@@ -1,0 +1,59 @@
+* ==============================================================================
+* fixture.spice    supplies, references, clock and loads around wolvane
+* ==============================================================================
+* The including bench sets period and drives vinp_s and vinn_s. The clock pin
+* starts high, so the operating point is taken in track with the latches in
+* reset, and CLK falls first at period/2.
+
+.include $ROOT/netlist/wolvane.spice
+
+.param latch_level = {vdd}
+
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+* The encoder gates, clock driver and bias source have supplies of their own,
+* so i(vdd) is the macro's current alone.
+
+vdd    vdd    0 {vdd}
+vdig   vdig   0 {vdd}
+vbsup  vbsup  0 {vdd}
+vrefp  refp_s 0 1.0
+vrefn  refn_s 0 0.8
+rrefp  refp_s refp 10
+rrefn  refn_s refn 10
+ibias  vbsup  ibias 20u
+robias vbsup  ibias 10meg
+
+* ------------------------------------------------------------------------------
+* Clock and latch enable through kit gates
+* ------------------------------------------------------------------------------
+
+vclk   clk_s  0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100p} {period})
+xclk   clk_s  0 0 vdig vdig clk sky130_fd_sc_hd__inv_4
+vlen   len_s  0 {latch_level}
+xlen   len_s  0 0 vdig vdig latch_en sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Inputs through 1 kOhm
+* ------------------------------------------------------------------------------
+
+rinp   vinp_s vinp 1k
+rinn   vinn_s vinn 1k
+
+* ------------------------------------------------------------------------------
+* Converter, outputs loaded by encoder input gates
+* ------------------------------------------------------------------------------
+
+xadc vinp vinn refp refn ibias clk latch_en t1 t2 t3 t4 t5 t6 t7 vdd 0 wolvane
+xld1 t1 0 0 vdig vdig tl1 sky130_fd_sc_hd__inv_1
+xld2 t2 0 0 vdig vdig tl2 sky130_fd_sc_hd__inv_1
+xld3 t3 0 0 vdig vdig tl3 sky130_fd_sc_hd__inv_1
+xld4 t4 0 0 vdig vdig tl4 sky130_fd_sc_hd__inv_1
+xld5 t5 0 0 vdig vdig tl5 sky130_fd_sc_hd__inv_1
+xld6 t6 0 0 vdig vdig tl6 sky130_fd_sc_hd__inv_1
+xld7 t7 0 0 vdig vdig tl7 sky130_fd_sc_hd__inv_1
+
+* The SR stages are bistable at the operating point, which otherwise ends in
+* gmin and source stepping. Their outputs are started low.
+.nodeset v(t1)=0 v(t2)=0 v(t3)=0 v(t4)=0 v(t5)=0 v(t6)=0 v(t7)=0

@@ -1,0 +1,118 @@
+* phase_timing: non-overlap intervals of the phase generator
+* ==============================================================================
+* phase_timing.sp    phase generator timing at one corner
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Switch gates of one comparator
+* ------------------------------------------------------------------------------
+* Every gate is a kit transistor with drain, source and body on its own rail.
+* The widths are the sums of one comparator's switch gates on each line:
+*   P1    input nfets 2 x 10, preamp auto-zero nfets 4 x 1
+*   P1B   input pfets 2 x 40, preamp auto-zero pfets 4 x 4
+*   P1E   stage-1 auto-zero nfets 2 x 1, rounded up to 4
+*   P1EB  stage-1 auto-zero pfets 2 x 8
+*   P2    reference nfets 2 x 5,   P2B reference pfets 2 x 20
+*   PL    latch tail nfet 4, reset pfets 4 x 1
+* The converter benches load the generator with the real comparators.
+
+.subckt comparator_load p1e p1eb p1 p1b p2 p2b pl vddl vss
+xp1   vss p1   vss vss  sky130_fd_pr__nfet_01v8 l=0.15 w=24 ad=6.96  as=6.96  pd=48.58  ps=48.58
+xp1b  vddl p1b vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=96 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xp1e  vss p1e  vss vss  sky130_fd_pr__nfet_01v8 l=0.15 w=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xp1eb vddl p1eb vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=16 ad=4.64 as=4.64  pd=32.58  ps=32.58
+xp2   vss p2   vss vss  sky130_fd_pr__nfet_01v8 l=0.15 w=10 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xp2b  vddl p2b vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=40 ad=11.6 as=11.6  pd=80.58  ps=80.58
+xpln  vss pl   vss vss  sky130_fd_pr__nfet_01v8 l=0.15 w=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xplp  vddl pl  vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16  as=1.16  pd=8.58   ps=8.58
+.ends comparator_load
+
+* ------------------------------------------------------------------------------
+* Supplies and clock
+* ------------------------------------------------------------------------------
+* The phase generator has its own supply so that its power can be read alone.
+* The clock cell and the loads run from vddl.
+
+vdd    vdd      0 {vdd}
+vddl   vddl     0 {vdd}
+vlatch latch_en 0 {vdd}
+
+* The kit inverter turns this around, so CLK is high in the first half of each
+* period. CLK starts high, which opens the enable latch from the first step.
+vclk   clk_src  0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+xclk   clk_src 0 0 vddl vddl clk sky130_fd_sc_hd__inv_4
+
+* ------------------------------------------------------------------------------
+* Phase generator and seven comparators
+* ------------------------------------------------------------------------------
+
+xpg    clk latch_en p1e p1eb p1 p1b p2 p2b pl vdd 0 phase_gen
+xload1 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
+xload2 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
+xload3 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
+xload4 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
+xload5 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
+xload6 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
+xload7 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
+
+* ------------------------------------------------------------------------------
+* Measurement
+* ------------------------------------------------------------------------------
+* The fourth period (30 to 40 ns) is measured. Each crossing is searched after
+* the one before it, so no figure can mix two cycles, and a missing crossing
+* leaves its figures unset. The run starts from uic because the operating point
+* with seven loads converges only after gmin stepping.
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(p1e) v(p1eb) v(p1) v(p1b) v(p2) v(p2b) v(pl) i(vdd)
+tran 5p 42n uic
+
+let vh  = 0.5*mean(v(vdd))
+let vlo = 0.1*mean(v(vdd))
+let vhi = 0.9*mean(v(vdd))
+
+* one cycle of crossings
+meas tran t_clk_rise when v(clk)=$&vh  rise=1 td=29n
+meas tran t_p2_fall  when v(p2)=$&vh   fall=1 td=$&t_clk_rise
+meas tran t_p1e_rise when v(p1e)=$&vh  rise=1 td=$&t_p2_fall
+meas tran t_p1_rise  when v(p1)=$&vh   rise=1 td=$&t_p2_fall
+meas tran t_p1e_fall when v(p1e)=$&vh  fall=1 td=$&t_p1e_rise
+meas tran t_p1_fall  when v(p1)=$&vh   fall=1 td=$&t_p1_rise
+meas tran t_p2_rise  when v(p2)=$&vh   rise=1 td=$&t_p1_fall
+meas tran t_pl_rise  when v(pl)=$&vh   rise=1 td=$&t_p2_rise
+meas tran t_pl_fall  when v(pl)=$&vh   fall=1 td=$&t_pl_rise
+meas tran t_p2_end   when v(p2)=$&vh   fall=1 td=$&t_p2_rise
+
+* figures
+let p1_high_ns    = (t_p1_fall - t_p1_rise)*1e9
+let p1e_lead_ns   = (t_p1_fall - t_p1e_fall)*1e9
+let gap_p1_p2_ns  = (t_p2_rise - t_p1_fall)*1e9
+let gap_p2_p1e_ns = (t_p1e_rise - t_p2_fall)*1e9
+let amplify_ns    = (t_pl_rise - t_p2_rise)*1e9
+let pl_high_ns    = (t_pl_fall - t_pl_rise)*1e9
+let pl_end_ns     = (t_p2_end - t_pl_fall)*1e9
+print p1_high_ns p1e_lead_ns gap_p1_p2_ns gap_p2_p1e_ns amplify_ns pl_high_ns pl_end_ns
+
+* average supply power over the same period
+meas tran i_avg avg i(vdd) from=30n to=40n
+let power_mw = -i_avg*mean(v(vdd))*1e3
+print power_mw
+
+* slowest 10-90% edge at the loads
+let edge_ns = 0
+foreach line p1e p1eb p1 p1b p2 p2b pl
+  meas tran t_up   trig v($line) val=$&vlo rise=1 td=29n targ v($line) val=$&vhi rise=1 td=29n
+  meas tran t_down trig v($line) val=$&vhi fall=1 td=29n targ v($line) val=$&vlo fall=1 td=29n
+  if t_up*1e9 gt edge_ns
+    let edge_ns = t_up*1e9
+  end
+  if t_down*1e9 gt edge_ns
+    let edge_ns = t_down*1e9
+  end
+  unlet t_up t_down
+end
+print edge_ns
+.endc
+
+.end

@@ -1,0 +1,200 @@
+# ==============================================================================
+# post.py    testbench post scripts printing sign-off figures
+# ==============================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from wolvane.kickback import tap_kick
+from wolvane.power import average_power_mw
+from wolvane.ramp import measure_ramp, thermometer_names
+from wolvane.timing import decision_time
+from wolvane.waveform import MeasurementError, read
+
+
+class Parser(argparse.ArgumentParser):
+
+    # Usage errors are raised like any other refusal to keep them on one line
+    # of stderr, because argparse would print the whole usage block.
+    def error(self, message):
+        raise MeasurementError(f"{self.prog}: {message}")
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return Path.cwd()
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasurementError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def load(name):
+    path = Path(name)
+    return read(path if path.is_absolute() else run_folder() / path)
+
+
+def supply_voltage(value):
+    if value is None:
+        value = os.environ.get("SIGNOFF_VDD")
+        if value is None:
+            raise MeasurementError("no supply voltage: set SIGNOFF_VDD or give --vdd")
+    try:
+        vdd = float(value)
+    except ValueError:
+        raise MeasurementError(f"supply voltage {value!r} is not a number") from None
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise MeasurementError(f"supply voltage {value!r} must be positive")
+    return vdd
+
+
+def name_list(text):
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"empty name in list {text!r}")
+    return names
+
+
+def supply_pair(text):
+    parts = text.split(":")
+    if len(parts) != 2 or not all(part.strip() for part in parts):
+        raise argparse.ArgumentTypeError(f"supply {text!r} is not VOLTAGE:CURRENT")
+    return parts[0].strip(), parts[1].strip()
+
+
+def figure(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {int(value)}"
+    value = float(value)
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    text = np.format_float_positional(value + 0.0, precision=7, unique=False,
+                                      fractional=False, trim="-")
+    return f"{name} = {text}"
+
+
+# ------------------------------------------------------------------------------
+# Subcommands
+# ------------------------------------------------------------------------------
+
+def ramp(options):
+    vdd = supply_voltage(options.vdd)
+    therm = options.therm or thermometer_names(options.bits)
+    wave = load(options.file)
+    result = measure_ramp(wave, vdd, clk=options.clk, vinp=options.vinp, vinn=options.vinn,
+                          therm=therm, skip=options.skip, bits=options.bits,
+                          lsb=options.lsb_mv * 1e-3)
+
+    figures = [
+        figure("codes", result.distinct_codes),
+        figure("dnl_lsb", result.dnl_max),
+        figure("transition_error_mv", result.transition_error_max * 1e3),
+    ]
+    for k, level in enumerate(result.transitions, 1):
+        figures.append(figure(f"transition_{k}_mv", level * 1e3))
+    figures.append(figure("conversions", result.conversions))
+
+    if options.supply:
+        sources = [wave.columns(pair) for pair in options.supply]
+        start, stop = result.window
+        figures.append(figure("power_mw", average_power_mw(wave.time, sources, start, stop)))
+
+    if result.bubbles:
+        print(f"ramp: {result.bubbles} conversions with thermometer bubbles", file=sys.stderr)
+    return figures
+
+
+def decision(options):
+    vdd = supply_voltage(options.vdd)
+    times = []
+    for name in options.file:
+        wave = load(name)
+        pl, out = wave.columns([options.pl, options.out])
+        times.append(decision_time(wave.time, pl, out, vdd, options.after, wave.source))
+
+    figures = [figure("decision_ns", max(times) * 1e9)]
+    for index, value in enumerate(times, 1):
+        figures.append(figure(f"decision_{index}_ns", value * 1e9))
+    return figures
+
+
+def kickback(options):
+    clocked = load(options.clocked)
+    held = load(options.held)
+    result = tap_kick(clocked, held, options.t_from, options.t_to, options.taps)
+    print(f"kickback: worst on {result.tap} at {result.time:.6g} s", file=sys.stderr)
+    return [figure("tap_kick_mv", result.kick * 1e3)]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def parser():
+    top = Parser(prog="wolvane.post", allow_abbrev=False,
+                 description="Measure a testbench run and print its figures.")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    command = commands.add_parser("ramp", allow_abbrev=False,
+                                  help="codes, DNL, transitions and power of a ramp run")
+    command.add_argument("--file", required=True)
+    command.add_argument("--clk", default="v(clk)")
+    command.add_argument("--vinp", default="v(vinp)")
+    command.add_argument("--vinn", default="v(vinn)")
+    command.add_argument("--therm", type=name_list, default=None,
+                         help="thermometer columns, lowest first (default v(t1) to v(t7))")
+    command.add_argument("--supply", type=supply_pair, action="append", default=[],
+                         metavar="VOLTAGE:CURRENT")
+    command.add_argument("--skip", type=int, default=0)
+    command.add_argument("--bits", type=int, default=3)
+    command.add_argument("--vdd", default=None, help="supply in volts (default SIGNOFF_VDD)")
+    command.add_argument("--lsb-mv", type=float, default=50.0)
+    command.set_defaults(handler=ramp)
+
+    command = commands.add_parser("decision", allow_abbrev=False,
+                                  help="worst comparator decision time over several runs")
+    command.add_argument("--file", required=True, action="append")
+    command.add_argument("--pl", default="v(pl)")
+    command.add_argument("--out", default="v(out)")
+    command.add_argument("--after", type=float, default=0.0, metavar="SECONDS")
+    command.add_argument("--vdd", default=None, help="supply in volts (default SIGNOFF_VDD)")
+    command.set_defaults(handler=decision)
+
+    command = commands.add_parser("kickback", allow_abbrev=False,
+                                  help="largest tap difference between clocked and held runs")
+    command.add_argument("--clocked", required=True)
+    command.add_argument("--held", required=True)
+    command.add_argument("--taps", type=name_list, required=True)
+    command.add_argument("--from", dest="t_from", type=float, required=True, metavar="SECONDS")
+    command.add_argument("--to", dest="t_to", type=float, required=True, metavar="SECONDS")
+    command.set_defaults(handler=kickback)
+    return top
+
+
+def main(argv=None):
+    try:
+        options = parser().parse_args(argv)
+        figures = options.handler(options)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        print(f"error: internal {type(error).__name__}: {error}", file=sys.stderr)
+        return 3
+
+    for line in figures:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

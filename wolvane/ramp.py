@@ -1,0 +1,174 @@
+# ==============================================================================
+# ramp.py    codes, DNL and transitions from a sampled ramp
+# ==============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from wolvane.waveform import MeasurementError, crossings
+
+
+def thermometer_names(bits=3):
+    return [f"v(t{k})" for k in range(1, 2 ** bits)]
+
+
+@dataclass
+class RampResult:
+    samples:       np.ndarray
+    codes:         np.ndarray
+    sample_edges:  np.ndarray
+    capture_edges: np.ndarray
+    counts:        np.ndarray
+    dnl:           np.ndarray
+    transitions:   np.ndarray
+    ideal:         np.ndarray
+    step:          float
+    bubbles:       int
+
+    @property
+    def conversions(self):
+        return len(self.codes)
+
+    @property
+    def distinct_codes(self):
+        return len(np.unique(self.codes))
+
+    @property
+    def dnl_max(self):
+        return float(np.max(np.abs(self.dnl)))
+
+    @property
+    def transition_errors(self):
+        return self.transitions - self.ideal
+
+    @property
+    def transition_error_max(self):
+        return float(np.max(np.abs(self.transition_errors)))
+
+    @property
+    def window(self):
+        return float(self.sample_edges[0]), float(self.capture_edges[-1])
+
+
+# ------------------------------------------------------------------------------
+# Sampling
+# ------------------------------------------------------------------------------
+# Conversion n samples the input at falling edge n and is read at edge n + 1,
+# where the encoder captures it. The last edge only closes a conversion.
+
+def sample_conversions(wave, vdd, clk="v(clk)", vinp="v(vinp)", vinn="v(vinn)",
+                       therm=None, skip=0, bits=3):
+    if bits < 2:
+        raise MeasurementError(f"a ramp test needs at least two bits (got {bits})")
+    therm = list(therm) if therm is not None else thermometer_names(bits)
+    if len(therm) != 2 ** bits - 1:
+        raise MeasurementError(
+            f"{len(therm)} thermometer columns given, {2 ** bits - 1} needed for {bits} bits")
+    missing = [name for name in therm if name not in wave]
+    if missing:
+        raise MeasurementError(f"{wave.source}: thermometer columns missing: {', '.join(missing)}")
+    if not vdd > 0:
+        raise MeasurementError(f"supply voltage must be positive (got {vdd})")
+    if skip < 0:
+        raise MeasurementError(f"skip must not be negative (got {skip})")
+
+    t = wave.time
+    clock, positive, negative = wave.columns([clk, vinp, vinn])
+    thermometer = np.array(wave.columns(therm))
+
+    edges = crossings(t, clock, vdd / 2, "fall")
+    sample_edges = edges[:-1][skip:]
+    capture_edges = edges[1:][skip:]
+    if len(sample_edges) < 2:
+        raise MeasurementError(
+            f"{wave.source}: {max(len(edges) - 1, 0)} conversions, "
+            f"fewer than two left after skipping {skip}")
+
+    samples = np.interp(sample_edges, t, positive - negative)
+    levels = np.array([np.interp(capture_edges, t, bit) for bit in thermometer])
+    high = levels > vdd / 2
+    codes = high.sum(axis=0)
+
+    expected = np.arange(len(therm))[:, None] < codes[None, :]
+    bubbles = int(np.count_nonzero(np.any(high != expected, axis=0)))
+    return samples, codes, sample_edges, capture_edges, bubbles
+
+
+# ------------------------------------------------------------------------------
+# Code density
+# ------------------------------------------------------------------------------
+
+def code_counts(codes, bits=3):
+    return np.bincount(np.asarray(codes, dtype=int), minlength=2 ** bits)
+
+
+def code_density_dnl(codes, bits=3):
+    inner = code_counts(codes, bits)[1:-1].astype(float)
+    mean = inner.mean()
+    if mean == 0:
+        return np.full(len(inner), -1.0)
+    return inner / mean - 1
+
+
+# ------------------------------------------------------------------------------
+# Transition levels
+# ------------------------------------------------------------------------------
+
+def ramp_step(samples):
+    ordered = np.sort(samples)
+    steps = np.diff(ordered)
+    step = float(np.median(steps))
+    if step <= 0:
+        raise MeasurementError("sampled inputs do not advance (median step is zero)")
+    spread = np.abs(steps - step)
+    if np.any(spread > 0.1 * step):
+        worst = int(np.argmax(spread))
+        raise MeasurementError(
+            f"sampled inputs are not uniformly spaced: step {steps[worst] * 1e3:.4g} mV "
+            f"against median {step * 1e3:.4g} mV near {ordered[worst]:.4g} V")
+    return float(ordered[0]), step
+
+
+def transition_levels(samples, codes, bits=3):
+    start, step = ramp_step(samples)
+    codes = np.asarray(codes)
+    below = np.array([np.count_nonzero(codes < k) for k in range(1, 2 ** bits)])
+
+    # A transition with every sample on one side is outside the ramp, so the
+    # cumulative count gives only a bound and it is refused.
+    for k, count in enumerate(below, 1):
+        if count == 0:
+            raise MeasurementError(f"transition {k} lies below the ramp (no code under {k})")
+        if count == len(codes):
+            raise MeasurementError(f"transition {k} lies above the ramp (no code of {k} or more)")
+    return start - step / 2 + step * below, step
+
+
+def ideal_transitions(bits=3, lsb=0.05):
+    return (np.arange(1, 2 ** bits) - 2 ** (bits - 1)) * lsb
+
+
+# ------------------------------------------------------------------------------
+# Ramp test
+# ------------------------------------------------------------------------------
+
+def measure_ramp(wave, vdd, clk="v(clk)", vinp="v(vinp)", vinn="v(vinn)", therm=None,
+                 skip=0, bits=3, lsb=0.05):
+    if not lsb > 0:
+        raise MeasurementError(f"LSB must be positive (got {lsb})")
+    samples, codes, sample_edges, capture_edges, bubbles = sample_conversions(
+        wave, vdd, clk, vinp, vinn, therm, skip, bits)
+    transitions, step = transition_levels(samples, codes, bits)
+    return RampResult(
+        samples=samples,
+        codes=codes,
+        sample_edges=sample_edges,
+        capture_edges=capture_edges,
+        counts=code_counts(codes, bits),
+        dnl=code_density_dnl(codes, bits),
+        transitions=transitions,
+        ideal=ideal_transitions(bits, lsb),
+        step=step,
+        bubbles=bubbles,
+    )

@@ -1,0 +1,55 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================
+bias.sch    bench current mirror, VBN filter and VAZ replica
+============================================================} 0 -240 0 0 0.4 0.4 {}
+C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=IBIAS}
+C {devices/opin.sym} 0 40 0 0 {name=p2 lab=VBN}
+C {devices/opin.sym} 0 80 0 0 {name=p3 lab=VAZ}
+C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=VSS}
+
+T {bench diode} 400 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=Md L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l1 lab=IBIAS}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l2 lab=IBIAS}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l4 lab=VSS}
+T {4/0.5 diode for the 20 uA bench current.} 400 60 0 0 0.2 0.2 {}
+
+T {VBN filter} 900 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=Rf W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=l5 lab=VBN}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l6 lab=IBIAS}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l7 lab=VSS}
+T {0.69x20 um, about 10 kOhm. With Cdbn
+it filters VBN against tail kickback.} 900 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Cdbn W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -30 0 1 {name=l8 lab=VBN}
+C {devices/lab_pin.sym} 1500 30 0 1 {name=l9 lab=VSS}
+T {20x20 um MIM, about 0.8 pF,
+the capacitor of the VBN filter.} 1400 60 0 0 0.2 0.2 {}
+
+T {VAZ replica} 400 280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=Ms L=0.5 W=7.5 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 370 0 1 {name=l10 lab=VAZ}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l11 lab=VBN}
+C {devices/lab_pin.sym} 520 430 0 1 {name=l12 lab=VSS}
+C {devices/lab_pin.sym} 520 400 0 1 {name=l13 lab=VSS}
+T {7.5/0.5 sink, half a preamplifier tail.} 400 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=Rr W=0.69 L=14 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 370 0 0 {name=l14 lab=VDD}
+C {devices/lab_pin.sym} 1000 430 0 0 {name=l15 lab=VAZ}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l16 lab=VSS}
+T {0.69x14 um like the preamplifier load,
+so VAZ sits at a preamplifier output
+common mode.} 900 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=Cdaz W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 370 0 1 {name=l17 lab=VAZ}
+C {devices/lab_pin.sym} 1500 430 0 1 {name=l18 lab=VSS}
+T {30x30 um MIM, about 1.8 pF. It holds VAZ
+against the charge of 42 auto-zero gates.} 1400 460 0 0 0.2 0.2 {}

@@ -1,0 +1,119 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================
+preamp.sch    resistively loaded pair with auto-zeroed coupling capacitors
+============================================================} 0 -240 0 0 0.4 0.4 {}
+C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} 0 40 0 0 {name=p2 lab=INN}
+C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=VBN}
+C {devices/ipin.sym} 0 120 0 0 {name=p4 lab=VAZ}
+C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=P1}
+C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=P1B}
+C {devices/opin.sym} 0 240 0 0 {name=p7 lab=OUTP}
+C {devices/opin.sym} 0 280 0 0 {name=p8 lab=OUTN}
+C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=VDD}
+C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=VSS}
+
+T {loads} 400 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=Rl1 W=0.69 L=14 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 500 -30 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 500 30 0 0 {name=l2 lab=DN}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l3 lab=VSS}
+T {0.69x14 um, about 7.1 kOhm.
+0.27 V drop at 37.5 uA.} 400 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=Rl2 W=0.69 L=14 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=l4 lab=VDD}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l5 lab=DP}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l6 lab=VSS}
+T {0.69x14 um, as Rl1.} 900 60 0 0 0.2 0.2 {}
+
+T {input pair} 400 280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M1 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 370 0 1 {name=l7 lab=DN}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l8 lab=INP}
+C {devices/lab_pin.sym} 520 430 0 1 {name=l9 lab=TAIL}
+C {devices/lab_pin.sym} 520 400 0 1 {name=l10 lab=VSS}
+T {6/0.15, gm/Id near 13. With the 0.69x14 um
+loads the stage gain is 3.3 at tt and
+2.9 at ss, 85 C with low passives.} 400 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M2 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 370 0 1 {name=l11 lab=DP}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l12 lab=INN}
+C {devices/lab_pin.sym} 1020 430 0 1 {name=l13 lab=TAIL}
+C {devices/lab_pin.sym} 1020 400 0 1 {name=l14 lab=VSS}
+T {6/0.15, matched to M1.} 900 460 0 0 0.2 0.2 {}
+
+T {tail} 400 680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 800 0 0 {name=Mt L=0.5 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 770 770 0 1 {name=l15 lab=TAIL}
+C {devices/lab_pin.sym} 730 800 0 0 {name=l16 lab=VBN}
+C {devices/lab_pin.sym} 770 830 0 1 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 770 800 0 1 {name=l18 lab=VSS}
+T {15/0.5 mirrors 75 uA from the 4/0.5 bias diode
+(15/4 of the 20 uA bench current).
+L=0.5 for output resistance.} 650 860 0 0 0.2 0.2 {}
+
+T {coupling capacitors} 1500 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=Ccp W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -30 0 1 {name=l19 lab=OUTP}
+C {devices/lab_pin.sym} 1600 30 0 1 {name=l20 lab=DP}
+T {7x7 um MIM, about 100 fF. The divider onto the next
+6/0.15 gate (or the 4/0.3 latch pair) stays near 0.9,
+and the auto-zero time constant (7.1 kOhm x 100 fF,
+0.7 ns) is under a quarter of P1.
+Bottom plate at the drain.} 1500 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Ccn W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -30 0 1 {name=l21 lab=OUTN}
+C {devices/lab_pin.sym} 2100 30 0 1 {name=l22 lab=DN}
+T {7x7 um MIM, as Ccp, bottom plate on DN.} 2000 60 0 0 0.2 0.2 {}
+
+T {auto-zero gates} 1500 280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=Mazpn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=l23 lab=VAZ}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l24 lab=P1}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=l25 lab=OUTP}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=l26 lab=VSS}
+T {1/0.15 nfet beside the 4/0.15 pfet. About 1 kOhm,
+small in series with the signal path, and
+small in injected charge.} 1500 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 400 0 0 {name=Mazpp L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 430 0 1 {name=l27 lab=VAZ}
+C {devices/lab_pin.sym} 2080 400 0 0 {name=l28 lab=P1B}
+C {devices/lab_pin.sym} 2120 370 0 1 {name=l29 lab=OUTP}
+C {devices/lab_pin.sym} 2120 400 0 1 {name=l30 lab=VDD}
+T {4/0.15 pfet, body at VDD.
+It conducts at VAZ of 1.25 to 1.7 V.} 2000 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=Maznn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 370 0 1 {name=l31 lab=VAZ}
+C {devices/lab_pin.sym} 2580 400 0 0 {name=l32 lab=P1}
+C {devices/lab_pin.sym} 2620 430 0 1 {name=l33 lab=OUTN}
+C {devices/lab_pin.sym} 2620 400 0 1 {name=l34 lab=VSS}
+T {1/0.15 nfet, as Mazpn.} 2500 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 400 0 0 {name=Maznp L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 430 0 1 {name=l35 lab=VAZ}
+C {devices/lab_pin.sym} 3080 400 0 0 {name=l36 lab=P1B}
+C {devices/lab_pin.sym} 3120 370 0 1 {name=l37 lab=OUTN}
+C {devices/lab_pin.sym} 3120 400 0 1 {name=l38 lab=VDD}
+T {4/0.15 pfet, body at VDD, as Mazpp.} 3000 460 0 0 0.2 0.2 {}
+
+T {wire loads} 1500 680 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1600 800 0 0 {name=Cwdp value=6f}
+C {devices/lab_pin.sym} 1600 770 0 1 {name=l39 lab=DP}
+C {devices/lab_pin.sym} 1600 830 0 1 {name=l40 lab=VSS}
+C {devices/capa.sym} 1800 800 0 0 {name=Cwdn value=6f}
+C {devices/lab_pin.sym} 1800 770 0 1 {name=l41 lab=DN}
+C {devices/lab_pin.sym} 1800 830 0 1 {name=l42 lab=VSS}
+C {devices/capa.sym} 2000 800 0 0 {name=Cwop value=2f}
+C {devices/lab_pin.sym} 2000 770 0 1 {name=l43 lab=OUTP}
+C {devices/lab_pin.sym} 2000 830 0 1 {name=l44 lab=VSS}
+C {devices/capa.sym} 2200 800 0 0 {name=Cwon value=2f}
+C {devices/lab_pin.sym} 2200 770 0 1 {name=l45 lab=OUTN}
+C {devices/lab_pin.sym} 2200 830 0 1 {name=l46 lab=VSS}
+C {devices/capa.sym} 2400 800 0 0 {name=Cwt value=2f}
+C {devices/lab_pin.sym} 2400 770 0 1 {name=l47 lab=TAIL}
+C {devices/lab_pin.sym} 2400 830 0 1 {name=l48 lab=VSS}
+T {Estimated routing and plate parasitics.} 1560 860 0 0 0.2 0.2 {}

@@ -1,0 +1,28 @@
+# Wolvane design notes
+
+Each note records a failure met while designing, with its cause and the fix taken. Figures are from the schematic at the corner named, in single-corner runs of the project's benches (`signoff sim signoff/wolvane.toml BENCH --corner CORNER`) unless a note says otherwise. Scratch decks that were run once to find a cause are not kept in the project, and the notes say where a figure comes from one.
+
+## 1. SR stage hysteresis at ff_cold
+
+The first latch drove its NAND SR stage straight from the StrongARM output nodes. At ff, 1.98 V, -20 C a comparator held its previous decision against a 29 mV opposite input at the latch. The cause was the SR stage's gate load, which depends on its state: the NAND input whose output is low has its series nfet conducting and presents the full channel capacitance, so the node that had lost last time was always the slower one. The fix is a pair of minimum inverters between the latch and the SR stage, which present the same load whatever the state, with a NOR SR stage after them.
+
+## 2. Latch offset from minimum cross-coupled pairs
+
+With 1/0.15 cross-coupled pairs and a 3/0.3 input pair the residual offset sigma was 3.6 mV at ss_hot_lowrc (30 samples of the offset bench), over the specification's 3 mV. Referred to the latch input it was about 19 mV against the 8 mV budget. A scratch deck of the latch alone, driven through 7 kOhm and 80 fF as the coupling capacitors drive it, gave 25 mV over 24 mismatch seeds and showed the cross-coupled pairs to be the larger part. All three pairs are now 4/0.3, which gives about 8 mV in the same scratch deck and still resolves 5 mV there in 0.7 ns at ss_hot_lowrc. The coupling capacitors grew from 6x6 to 7x7 um to keep the divider onto the larger latch gate near 0.9. The offset sigma became 1.37 mV at ss_hot_lowrc.
+
+## 3. Memory of the previous sample through the shared source
+
+With 100 fF input capacitors and 40/0.15 input gates, the overload bench found the trip point shifted by 6.6 mV at tt after a 200 mV overdrive, always towards the previous decision, and the decision bench could not toggle at 1 mV. A scratch deck of the same netlist with the inner nodes saved showed 6 mV left at the preamplifier inputs at tt and 19 mV at ss_cold. The input capacitor keeps its charge through the amplify phase, because its top plate floats while the bottom plate moves to the tap. In the next track phase every capacitor must take up the step between the two samples, and all fourteen do so through the two 1 kOhm sources. The gates of the input switches add about as much capacitance again to those nodes, so the settling time constant was about 1.6 ns at tt. The input capacitors are now 4x4 um (34 fF) and the stage-1 auto-zero pfets 8/0.15. The scratch deck then showed 0.4 mV at tt and 1.7 mV at ss_cold, and the overload bench in the clean-clone CI run gives a trip shift of 0.56 mV at tt and 2.44 mV at ss_cold, which the project's row input_memory now bounds at 3 mV. The divider onto preamplifier 1 fell to 0.79 and the offset sigma at ss_hot_lowrc rose from 1.37 to 1.89 mV (1.51 mV in the clean-clone CI run, whose mismatch samples differ from the single-corner run's). The residue points towards the previous decision, not away from it as the plan assumed.
+
+## 4. Phase shift that read as kickback
+
+The first kickback run gave 73 mV at tt. The latch was not the cause. The PL gate took its early clock from the L=0.9 delay stage that also times the fall of P2, and the gate's input load changes with LATCH_EN, so P2 fell 27 ps later with the latch clocked than with it held. The taps move quickly at that edge, so the two runs differed by 70 mV there. PL now takes its early clock from a copy of that stage, and the P2 edges of the two runs agree. The kick became 0.89 mV at tt.
+
+## 5. Bench faults found on the way
+
+- In an ngspice `.control` block, `let high = level > half` is an output redirection, not a comparison. It wrote a file named `half` and left a wrong value, which made the first overload run report two errors that were not there. Every comparison in the benches uses `gt`, `lt`, `ge`, `ne`.
+- `.noise` with an output on `xcomp.xsampler.gn` ended ngspice with a segmentation fault. That net is a port of the sampler, so its flattened name is `xcomp.gn`; the inner name does not exist. The noise bench probes the nets by their flattened names.
+- The operating point of the whole converter went through gmin and source stepping, because the seven SR stages are bistable there. The benches start the T outputs low with `.nodeset`.
+- signoff starts each post script through the shell, so the first ramp post stopped at the parentheses of `v(vdd)`. Column names in the post commands are quoted.
+- The noise bench's operating point (one comparator with the clock held high) still converges only through ngspice's transient fallback at ss_cold and ff_cold. More gmin steps made tt fail the same way, so the change was not kept. This is open and listed with the noise row.
+- The phase timing bench loads the generator with transistor gates summed from one comparator's switches, and its P1B and PL loads were rewritten after the switches were resized (96 um of pfet on P1B and 4 um of nfet on PL).
