@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists ramp test clean
+.PHONY: all kit netlists ramp test clean
 
 all: netlists build/netlist/comparator.spice
 
@@ -15,10 +15,17 @@ all: netlists build/netlist/comparator.spice
 # Leaf netlists from xschem
 # ------------------------------------------------------------------------------
 # xschem exits 1 without a netlist when HOME has no .xschem folder, so make it.
+# It also exits 1 without a word when the kit's xschemrc is missing, so the kit
+# and the tool are checked first.
+
+kit:
+	@command -v xschem >/dev/null || { echo "make: xschem is not installed" >&2; exit 1; }
+	@[ -f "$(XSCHEMRC)" ] || { echo "make: no sky130A kit at PDK_ROOT=$(PDK_ROOT)" \
+	  "($(XSCHEMRC) is missing); set PDK_ROOT to the folder that holds sky130A" >&2; exit 1; }
 
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch | kit
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \

@@ -93,6 +93,6 @@ The tree is laid out as the table shows.
 | netlist/ | hand-written comparator and top level |
 | benches/ | ngspice testbenches; `benches/include/` holds the shared fixture and the trip-point search |
 | wolvane/ | Python measurement package run as the benches' post scripts, and the ramp plot |
-| tests/ | pytest suite of the measurement package, with its inputs in `tests/cases/` |
+| tests/ | pytest suite of the measurement package and of the build's kit check, with its inputs in `tests/cases/` |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review table, design notes, CPU budget and plots |
