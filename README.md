@@ -32,7 +32,7 @@ The blocks are listed in the table below. Leaf cells are xschem schematics under
 
 ## 2. Results
 
-The figures below come from the sign-off run of this cut that `.ci/run` made in a clean clone (`make test`, whose spec check took 849 s on 8 cores), on the schematic with estimated wire loads. No figure is from an extracted layout yet, although several rows name extracted comparators. The worst corner is given. Benches drive the inputs through 1 kOhm, the references through 10 Ohm and CLK through a kit inverter, and load T1..T7 with a kit inverter input.
+The figures below come from the sign-off run that `.ci/run` made in a clean clone at commit 5129dc0 (`make test`, whose spec check took 798 s on 8 cores), on the schematic with estimated wire loads. No figure is from an extracted layout yet, although several rows name extracted comparators. The worst corner is given. Benches drive the inputs through 1 kOhm, the references through 10 Ohm and CLK through a kit inverter, and load T1..T7 with a kit inverter input.
 
 | Row | Figure | Limit | Worst corner | Source |
 |---|---|---|---|---|

@@ -14,6 +14,6 @@ The times below are wall-clock seconds of each ngspice run in the first whole si
 | phase_timing | 5 | 6 | not budgeted | 29 |
 | tg_resistance | 1 | 1 | not budgeted | 1 |
 
-The spec check took 668 s of wall-clock time (714 s and 849 s in later clean-clone CI runs, after the overload bench gained its memory figure), and the sum of the runs is about 4480 s, or 75 CPU minutes. Not yet built are model_mc, model, the encoder bench and flow, the analog configuration of the drawn comparator and the planted faults, which the plan prices at about 115 CPU minutes more.
+The spec check took 668 s of wall-clock time (714 s, 849 s, 816 s and 798 s in later clean-clone CI runs, after the overload bench gained its memory figure), and the sum of the runs is about 4480 s, or 75 CPU minutes. Not yet built are model_mc, model, the encoder bench and flow, the analog configuration of the drawn comparator and the planted faults, which the plan prices at about 115 CPU minutes more.
 
 The offset bench is over its budget by a factor of two. Each sample runs the whole converter, so that the phase lines and the input carry the load of all seven comparators, and a search takes 9 to 11 transients of 20 ns. It is listed as open until a lighter fixture with the same loading is shown to give the same trip points.

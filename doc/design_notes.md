@@ -26,3 +26,4 @@ The first kickback run gave 73 mV at tt. The latch was not the cause. The PL gat
 - signoff starts each post script through the shell, so the first ramp post stopped at the parentheses of `v(vdd)`. Column names in the post commands are quoted.
 - The noise bench's operating point (one comparator with the clock held high) still converges only through ngspice's transient fallback at ss_cold and ff_cold. More gmin steps made tt fail the same way, so the change was not kept. This is open and listed with the noise row.
 - The phase timing bench loads the generator with transistor gates summed from one comparator's switches, and its P1B and PL loads were rewritten after the switches were resized (96 um of pfet on P1B and 4 um of nfet on PL).
+- With `PDK_ROOT` pointing at no kit, xschem exited 1 without a message and make reported only the failed netlist. The Makefile now checks for xschem and the kit's xschemrc before netlisting and names the missing one.
