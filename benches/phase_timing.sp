@@ -12,7 +12,7 @@
 *   P1B   input pfets 2 x 40, preamp auto-zero pfets 4 x 4
 *   P1E   stage-1 auto-zero nfets 2 x 1, rounded up to 4
 *   P1EB  stage-1 auto-zero pfets 2 x 8
-*   P2    reference nfets 2 x 5,   P2B reference pfets 2 x 20
+*   P2    reference nfets 2 x 15,  P2B reference pfets 2 x 60
 *   PL    latch tail nfet 4, reset pfets 4 x 1
 * The converter benches load the generator with the real comparators.
 
@@ -21,8 +21,8 @@ xp1   vss p1   vss vss  sky130_fd_pr__nfet_01v8 l=0.15 w=24 ad=6.96  as=6.96  pd
 xp1b  vddl p1b vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=96 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xp1e  vss p1e  vss vss  sky130_fd_pr__nfet_01v8 l=0.15 w=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
 xp1eb vddl p1eb vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=16 ad=4.64 as=4.64  pd=32.58  ps=32.58
-xp2   vss p2   vss vss  sky130_fd_pr__nfet_01v8 l=0.15 w=10 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xp2b  vddl p2b vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=40 ad=11.6 as=11.6  pd=80.58  ps=80.58
+xp2   vss p2   vss vss  sky130_fd_pr__nfet_01v8 l=0.15 w=30 ad=8.7   as=8.7   pd=60.58  ps=60.58
+xp2b  vddl p2b vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=120 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xpln  vss pl   vss vss  sky130_fd_pr__nfet_01v8 l=0.15 w=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
 xplp  vddl pl  vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16  as=1.16  pd=8.58   ps=8.58
 .ends comparator_load

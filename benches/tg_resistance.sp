@@ -12,7 +12,7 @@ vsig a   0 0.9
 * plain        5/0.15 pair, pfet n-well at VDD, nfet body at ground
 * own_well     5/0.15 pair, pfet n-well tied to the driven side
 * input        40/0.15 pfet in its own well with a 10/0.15 nfet
-* reference    20/0.15 pfet in its own well with a 5/0.15 nfet
+* reference    60/0.15 pfet in its own well with a 15/0.15 nfet
 
 vplain a plain 1m
 vown   a own   1m
@@ -25,8 +25,8 @@ xownn   own   vdd a 0   sky130_fd_pr__nfet_01v8 L=0.15 W=5  ad=1.45 as=1.45 pd=1
 xownp   own   0   a a   sky130_fd_pr__pfet_01v8 L=0.15 W=5  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xinn    in    vdd a 0   sky130_fd_pr__nfet_01v8 L=0.15 W=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xinp    in    0   a a   sky130_fd_pr__pfet_01v8 L=0.15 W=40 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrefn   ref   vdd a 0   sky130_fd_pr__nfet_01v8 L=0.15 W=5  ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrefp   ref   0   a a   sky130_fd_pr__pfet_01v8 L=0.15 W=20 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xrefn   ref   vdd a 0   sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xrefp   ref   0   a a   sky130_fd_pr__pfet_01v8 L=0.15 W=60 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 .control
 set num_threads=1
@@ -34,8 +34,12 @@ dc vsig 0.75 1.05 0.01
 let r_plain_kohm     = vecmax(abs(1m / i(vplain))) / 1k
 let r_own_well_kohm  = vecmax(abs(1m / i(vown))) / 1k
 let r_input_kohm     = vecmax(abs(1m / i(vin))) / 1k
+print r_plain_kohm r_own_well_kohm r_input_kohm
+
+* reference gates over the ladder's range
+dc vsig 0.8 1.0 0.01
 let r_reference_kohm = vecmax(abs(1m / i(vref))) / 1k
-print r_plain_kohm r_own_well_kohm r_input_kohm r_reference_kohm
+print r_reference_kohm
 .endc
 
 .end

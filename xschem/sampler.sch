@@ -55,35 +55,35 @@ C {devices/lab_pin.sym} 2020 0 0 1 {name=l16 lab=VINN}
 T {40/0.15 pfet, own n-well tied to VINN, as Minpp.} 1900 60 0 0 0.2 0.2 {}
 
 T {reference gates} 400 280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=Mrfpn L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=Mrfpn L=0.15 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 370 0 1 {name=l17 lab=VRP}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l18 lab=P2}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l19 lab=XP}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l20 lab=VSS}
-T {5/0.15 nfet beside the 20/0.15 pfet.
-In P2 the gate drives only the input capacitor
-in series with the floating gate node (about 10 fF),
-so 12 kOhm worst at ss_cold is enough.} 400 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=Mrfpp L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {15/0.15 nfet beside the 60/0.15 pfet.
+The outer taps must settle on the plate before PL
+at ss_cold, where 20/5 left a time constant near 1 ns.
+3.6 kOhm worst over 0.8 to 1.0 V at ss_cold.} 400 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=Mrfpp L=0.15 W=60 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l21 lab=VRP}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l22 lab=P2B}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l23 lab=XP}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l24 lab=VRP}
-T {20/0.15 pfet in its own n-well, tied to VRP.
-It drives only about 10 fF in P2
-(12 kOhm worst at ss_cold).} 900 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=Mrfnn L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {60/0.15 pfet in its own n-well, tied to VRP.
+Sized with Mrfpn for a plate time constant
+near 0.3 ns at the outer taps at ss_cold.} 900 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=Mrfnn L=0.15 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 370 0 1 {name=l25 lab=VRN}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l26 lab=P2}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l27 lab=XN}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l28 lab=VSS}
-T {5/0.15 nfet, as Mrfpn.} 1400 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=Mrfnp L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {15/0.15 nfet, as Mrfpn.} 1400 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=Mrfnp L=0.15 W=60 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l29 lab=VRN}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l30 lab=P2B}
 C {devices/lab_pin.sym} 2020 370 0 1 {name=l31 lab=XN}
 C {devices/lab_pin.sym} 2020 400 0 1 {name=l32 lab=VRN}
-T {20/0.15 pfet, own n-well tied to VRN, as Mrfpp.} 1900 460 0 0 0.2 0.2 {}
+T {60/0.15 pfet, own n-well tied to VRN, as Mrfpp.} 1900 460 0 0 0.2 0.2 {}
 
 T {input capacitors} 400 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 800 0 0 {name=Cp W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
