@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all kit netlists ramp test clean
+.PHONY: all kit netlists ramp crossings test clean
 
 all: netlists build/netlist/comparator.spice
 
@@ -52,6 +52,24 @@ ramp: all
 	signoff sim signoff/wolvane.toml ramp --corner tt
 	$(PYTHON) -m wolvane.plot $(RAMP_RUN)/ramp.txt --png doc/ramp_tt.png --vdd 1.8 \
 	  --title "ramp at tt, 1.8 V, 27 C, 100 MS/s, schematic"
+
+# The crossings of the ranges, outside CI. doc/crossings.md holds what
+# signoff printed, under a header naming the run.
+
+CROSSING_CORNERS := ss_cold_lowrc,ff_hot_1v62_lowrc,ff_hot_1v62_highrc,ff_hot_1v98_highrc,$\
+                    sf_cold_1v62,sf_hot_1v62,fs_cold_1v62,fs_hot_1v62,tt_1v62,tt_1v98
+CROSSING_BENCHES := tg_resistance phase_timing kickback decision overload
+CROSSING_RUNS    := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 ; \
+                    signoff sim crossings/crossings.toml ref_settling --corner ss_cold,ss_cold_lowrc -j 2
+
+crossings: all
+	{ echo "# Wolvane crossing runs"; echo; \
+	  echo "Written by \`make crossings\` on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)" \
+	       "($$(git status --porcelain | grep -q . && echo 'with uncommitted changes' || echo 'clean tree'))."; \
+	  echo "The runs below printed what follows, unedited."; echo; \
+	  echo '```'; echo '$(CROSSING_RUNS)'; echo; \
+	  { $(CROSSING_RUNS) ; } 2>&1; echo '```'; } > build/crossings.md
+	mv build/crossings.md doc/crossings.md
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
