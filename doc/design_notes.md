@@ -27,3 +27,17 @@ The first kickback run gave 73 mV at tt. The latch was not the cause. The PL gat
 - The noise bench's operating point (one comparator with the clock held high) still converges only through ngspice's transient fallback at ss_cold and ff_cold. More gmin steps made tt fail the same way, so the change was not kept. This is open and listed with the noise row.
 - The phase timing bench loads the generator with transistor gates summed from one comparator's switches, and its P1B and PL loads were rewritten after the switches were resized (96 um of pfet on P1B and 4 um of nfet on PL).
 - With `PDK_ROOT` pointing at no kit, xschem exited 1 without a message and make reported only the failed netlist. The Makefile now checks for xschem and the kit's xschemrc before netlisting and names the missing one.
+
+## 6. Outer trip points at the ends of the common-mode range
+
+With 20/0.15 pfet and 5/0.15 nfet reference gates, the trip points of comparators 1 and 7 at ss_cold lay 15.0 mV outside ideal at a 0.85 V input common mode and 5.4 mV inside it at 0.95 V (`signoff sim signoff/wolvane.toml ref_settling --corner ss_cold`, schematic). The reference gates measure 13.2 kOhm at the outer taps there. Scratch copies of the project with wider gates, run through the same bench at ss_cold, gave the following errors from ideal.
+
+| Reference gates (pfet/nfet, um) | 0.85 V common mode | 0.95 V common mode |
+|---|---|---|
+| 20/5 | 15.0 mV | 5.4 mV |
+| 40/10 | 10.7 mV | 1.3 mV |
+| 60/15 | 10.7 mV | 0.9 mV |
+| 80/20 | 11.1 mV | 2.8 mV |
+| 60/30 | 12.3 mV | 2.4 mV |
+
+The gates are now 60/15 (3.6 kOhm worst over 0.8 to 1.0 V at ss_cold), which removes the error at 0.95 V. The error at 0.85 V does not follow the gate width, so the gates are not its cause. A scratch deck of the same bench with the plates, taps and pins saved at 0.85 V showed the P2 edge pulling tap 1 from 0.83 to 0.62 V, and the taps and the input pins both recovering with a time constant near 0.9 ns. At PL tap 1 was still 9 mV below its settled value, and at the sampling instant the pins were 6.6 mV inside the source differentially (3.8 mV at 0.9 V and 1.9 mV at 0.95 V). The residue is the pin and tap disturbance of the phase edges, which the pin disturbance work addresses. The project's row outer_trip_common_mode bounds the error at 15 mV, which is the 25 mV of the transitions row less three sigma of a 3 mV offset and 1 mV of ladder mismatch.
