@@ -7,7 +7,8 @@
 * 5 mV the other way. The residue is the shift of the trip point after such an
 * overdrive, either polarity, referred to the input, and memory_mv the larger
 * of the two. It comes mostly from the input capacitors, which take up the
-* step between two samples through the shared source.
+* step between two samples through the shared source. The same shift after a
+* 400 mV overdrive, beyond full scale, is printed as shift_400_mv.
 
 .include $ROOT/benches/include/trial_input.spice
 
@@ -91,6 +92,43 @@ let larger = abs(residue_neg_mv) + abs($residue_pos)
 let smaller = abs(abs(residue_neg_mv) - abs($residue_pos))
 let memory_mv = (larger + smaller) / 2
 print memory_mv
+.endc
+
+* Shift after +-400 mV, twice the full-scale overdrive. It is printed beside
+* the 200 mV figures and is not bounded.
+.control
+set thr         = $plain_trip
+set window      = 0.006
+set steps       = 5
+let lead = $plain_trip + 0.4
+set first_mode  = 1
+set first_value = "$&lead"
+.endc
+
+.include $ROOT/benches/include/bisect.spice
+
+.control
+let shift_400_pos_mv = ($trip - $plain_trip) * 1000
+print shift_400_pos_mv
+set shift_pos = "$&shift_400_pos_mv"
+.endc
+
+.control
+set thr         = $plain_trip
+set window      = 0.006
+set steps       = 5
+let lead = $plain_trip - 0.4
+set first_mode  = 1
+set first_value = "$&lead"
+.endc
+
+.include $ROOT/benches/include/bisect.spice
+
+.control
+let shift_400_neg_mv = ($trip - $plain_trip) * 1000
+print shift_400_neg_mv
+let shift_400_mv = max(abs(shift_400_neg_mv), abs($shift_pos))
+print shift_400_mv
 .endc
 
 .end
