@@ -77,6 +77,8 @@ meas tran t_clk_rise when v(clk)=$&vh  rise=1 td=29n
 meas tran t_p2_fall  when v(p2)=$&vh   fall=1 td=$&t_clk_rise
 meas tran t_p1e_rise when v(p1e)=$&vh  rise=1 td=$&t_p2_fall
 meas tran t_p1_rise  when v(p1)=$&vh   rise=1 td=$&t_p2_fall
+meas tran t_p2b_rise when v(p2b)=$&vh  rise=1 td=$&t_clk_rise
+meas tran t_p1b_fall when v(p1b)=$&vh  fall=1 td=$&t_p2b_rise
 meas tran t_p1e_fall when v(p1e)=$&vh  fall=1 td=$&t_p1e_rise
 meas tran t_p1_fall  when v(p1)=$&vh   fall=1 td=$&t_p1_rise
 meas tran t_p2_rise  when v(p2)=$&vh   rise=1 td=$&t_p1_fall
@@ -93,6 +95,13 @@ let amplify_ns    = (t_pl_rise - t_p2_rise)*1e9
 let pl_high_ns    = (t_pl_fall - t_pl_rise)*1e9
 let pl_end_ns     = (t_p2_end - t_pl_fall)*1e9
 print p1_high_ns p1e_lead_ns gap_p1_p2_ns gap_p2_p1e_ns amplify_ns pl_high_ns pl_end_ns
+
+* P1 is driven to lead P1B at the start of track, so the input gates' own
+* non-overlap with P2 is printed as well
+let gap_p2_p1_ns   = (t_p1_rise - t_p2_fall)*1e9
+let gap_p2b_p1b_ns = (t_p1b_fall - t_p2b_rise)*1e9
+let p1_lead_ns     = (t_p1b_fall - t_p1_rise)*1e9
+print gap_p2_p1_ns gap_p2b_p1b_ns p1_lead_ns
 
 * average supply power over the same period
 meas tran i_avg avg i(vdd) from=30n to=40n

@@ -100,18 +100,22 @@ group(["P1E and P1EB drivers",
 # P1
 group(["P1 request, active low",
        "P1 stays on until the P1E line has fallen,",
-       "which makes the 0.28 ns P1E lead at tt.",
-       "2/0.15 n and 8/0.15 p drive about 25 fF"],
-      nor(["p1e_req", "P1E"], "p1_req_b", 2.0, 8.0, "p1_stack"))
+       "which makes the 0.31 ns P1E lead at tt.",
+       "3/0.15 n and 12/0.15 p drive about 35 fF"],
+      nor(["p1e_req", "P1E"], "p1_req_b", 3.0, 12.0, "p1_stack"))
 group(["P1 and P1B drivers",
-       "P1 6/13 drives 168 um of nfet gate and 40 fF",
-       "through three stages. P1B 12/28 drives 616 um",
-       "of pfet gate and 40 fF through two, and its",
-       "3.5/7 predriver keeps it within about 30 ps",
-       "of P1 at tt.",
-       "Edges are 0.15 to 0.25 ns at tt"],
-      inv("p1_req_b", "p1_mid1", 1.0, 2.0) + inv("p1_mid1", "p1_mid2", 2.5, 5.0)
-      + inv("p1_mid2", "P1", 6.0, 13.0)
+       "P1B 12/28 drives 616 um of pfet gate and 40 fF",
+       "through two stages. P1 6/36 drives 168 um of",
+       "nfet gate and 40 fF through three stages that are",
+       "skewed for its rising edge, so P1 leads the fall",
+       "of P1B at the start of track. The input pfets",
+       "tie their wells to the pins, so their whole gate",
+       "charge lands on the pins when P1B falls, and the",
+       "input nfets turning on first cancel part of it.",
+       "With P1 30 ps behind P1B the pins dipped 427 mV",
+       "at tt, and the input memory was 4.7 mV at ss_cold"],
+      inv("p1_req_b", "p1_mid1", 2.5, 8.0) + inv("p1_mid1", "p1_mid2", 12.0, 11.0)
+      + inv("p1_mid2", "P1", 6.0, 36.0)
       + inv("p1_req_b", "p1b_mid", 3.5, 7.0) + inv("p1b_mid", "P1B", 12.0, 28.0))
 
 # enable latch

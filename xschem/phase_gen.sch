@@ -256,75 +256,79 @@ C {devices/lab_pin.sym} 3460 760 0 0 {name=l136 lab=VDD}
 T {7/0.15} 3500 750 0 0 0.2 0.2 {}
 T {P1 request, active low
 P1 stays on until the P1E line has fallen,
-which makes the 0.28 ns P1E lead at tt.
-2/0.15 n and 8/0.15 p drive about 25 fF} 3900 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3960 60 0 0 {name=MP18 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+which makes the 0.31 ns P1E lead at tt.
+3/0.15 n and 12/0.15 p drive about 35 fF} 3900 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3960 60 0 0 {name=MP18 L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 90 0 0 {name=l137 lab=p1_req_b}
 C {devices/lab_pin.sym} 3940 60 0 0 {name=l138 lab=p1e_req}
 C {devices/lab_pin.sym} 3980 30 0 0 {name=l139 lab=p1_stack1}
 C {devices/lab_pin.sym} 3980 60 0 0 {name=l140 lab=VDD}
-T {8/0.15} 4020 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3960 200 0 0 {name=MP19 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {12/0.15} 4020 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3960 200 0 0 {name=MP19 L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 230 0 0 {name=l141 lab=p1_stack1}
 C {devices/lab_pin.sym} 3940 200 0 0 {name=l142 lab=P1E}
 C {devices/lab_pin.sym} 3980 170 0 0 {name=l143 lab=VDD}
 C {devices/lab_pin.sym} 3980 200 0 0 {name=l144 lab=VDD}
-T {8/0.15} 4020 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3960 340 0 0 {name=MN18 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {12/0.15} 4020 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 340 0 0 {name=MN18 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 310 0 0 {name=l145 lab=p1_req_b}
 C {devices/lab_pin.sym} 3940 340 0 0 {name=l146 lab=p1e_req}
 C {devices/lab_pin.sym} 3980 370 0 0 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 3980 340 0 0 {name=l148 lab=VSS}
-T {2/0.15} 4020 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3960 480 0 0 {name=MN19 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3/0.15} 4020 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 480 0 0 {name=MN19 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 450 0 0 {name=l149 lab=p1_req_b}
 C {devices/lab_pin.sym} 3940 480 0 0 {name=l150 lab=P1E}
 C {devices/lab_pin.sym} 3980 510 0 0 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 3980 480 0 0 {name=l152 lab=VSS}
-T {2/0.15} 4020 470 0 0 0.2 0.2 {}
+T {3/0.15} 4020 470 0 0 0.2 0.2 {}
 T {P1 and P1B drivers
-P1 6/13 drives 168 um of nfet gate and 40 fF
-through three stages. P1B 12/28 drives 616 um
-of pfet gate and 40 fF through two, and its
-3.5/7 predriver keeps it within about 30 ps
-of P1 at tt.
-Edges are 0.15 to 0.25 ns at tt} 4420 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4480 60 0 0 {name=MN20 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+P1B 12/28 drives 616 um of pfet gate and 40 fF
+through two stages. P1 6/36 drives 168 um of
+nfet gate and 40 fF through three stages that are
+skewed for its rising edge, so P1 leads the fall
+of P1B at the start of track. The input pfets
+tie their wells to the pins, so their whole gate
+charge lands on the pins when P1B falls, and the
+input nfets turning on first cancel part of it.
+With P1 30 ps behind P1B the pins dipped 427 mV
+at tt, and the input memory was 4.7 mV at ss_cold} 4420 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4480 60 0 0 {name=MN20 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 30 0 0 {name=l153 lab=p1_mid1}
 C {devices/lab_pin.sym} 4460 60 0 0 {name=l154 lab=p1_req_b}
 C {devices/lab_pin.sym} 4500 90 0 0 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 4500 60 0 0 {name=l156 lab=VSS}
-T {1/0.15} 4540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4480 200 0 0 {name=MP20 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2.5/0.15} 4540 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4480 200 0 0 {name=MP20 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 230 0 0 {name=l157 lab=p1_mid1}
 C {devices/lab_pin.sym} 4460 200 0 0 {name=l158 lab=p1_req_b}
 C {devices/lab_pin.sym} 4500 170 0 0 {name=l159 lab=VDD}
 C {devices/lab_pin.sym} 4500 200 0 0 {name=l160 lab=VDD}
-T {2/0.15} 4540 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4480 340 0 0 {name=MN21 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8/0.15} 4540 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4480 340 0 0 {name=MN21 L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 310 0 0 {name=l161 lab=p1_mid2}
 C {devices/lab_pin.sym} 4460 340 0 0 {name=l162 lab=p1_mid1}
 C {devices/lab_pin.sym} 4500 370 0 0 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 4500 340 0 0 {name=l164 lab=VSS}
-T {2.5/0.15} 4540 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4480 480 0 0 {name=MP21 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {12/0.15} 4540 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4480 480 0 0 {name=MP21 L=0.15 W=11 nf=1 mult=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 510 0 0 {name=l165 lab=p1_mid2}
 C {devices/lab_pin.sym} 4460 480 0 0 {name=l166 lab=p1_mid1}
 C {devices/lab_pin.sym} 4500 450 0 0 {name=l167 lab=VDD}
 C {devices/lab_pin.sym} 4500 480 0 0 {name=l168 lab=VDD}
-T {5/0.15} 4540 470 0 0 0.2 0.2 {}
+T {11/0.15} 4540 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4480 620 0 0 {name=MN22 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 590 0 0 {name=l169 lab=P1}
 C {devices/lab_pin.sym} 4460 620 0 0 {name=l170 lab=p1_mid2}
 C {devices/lab_pin.sym} 4500 650 0 0 {name=l171 lab=VSS}
 C {devices/lab_pin.sym} 4500 620 0 0 {name=l172 lab=VSS}
 T {6/0.15} 4540 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4480 760 0 0 {name=MP22 L=0.15 W=13 nf=1 mult=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4480 760 0 0 {name=MP22 L=0.15 W=36 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 790 0 0 {name=l173 lab=P1}
 C {devices/lab_pin.sym} 4460 760 0 0 {name=l174 lab=p1_mid2}
 C {devices/lab_pin.sym} 4500 730 0 0 {name=l175 lab=VDD}
 C {devices/lab_pin.sym} 4500 760 0 0 {name=l176 lab=VDD}
-T {13/0.15} 4540 750 0 0 0.2 0.2 {}
+T {36/0.15} 4540 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4480 900 0 0 {name=MN23 L=0.15 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 870 0 0 {name=l177 lab=p1b_mid}
 C {devices/lab_pin.sym} 4460 900 0 0 {name=l178 lab=p1_req_b}
