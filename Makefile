@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all kit netlists ramp crossings test clean
+.PHONY: all kit netlists ramp crossings offset-compare test clean
 
 all: netlists build/netlist/comparator.spice
 
@@ -70,6 +70,26 @@ crossings: all
 	  echo '```'; echo '$(CROSSING_RUNS)'; echo; \
 	  { $(CROSSING_RUNS) ; } 2>&1; echo '```'; } > build/crossings.md
 	mv build/crossings.md doc/crossings.md
+
+# ------------------------------------------------------------------------------
+# Offset search against the previous one
+# ------------------------------------------------------------------------------
+# Not run by make test, because it takes about 16 CPU minutes. It prints both
+# searches' trip points for every sample, in mV.
+
+COMPARE     := tests/cases/offset_compare.toml
+COMPARE_RUN := build/signoff/offset_compare
+
+offset-compare: all
+	signoff sim $(COMPARE) offset_compare --corner ss_hot_lowrc --samples 10 -j 2 \
+	  --out $(COMPARE_RUN)_ss_hot_lowrc
+	signoff sim $(COMPARE) offset_compare --corner ss_cold --samples 4 -j 2 \
+	  --out $(COMPARE_RUN)_ss_cold
+	@for log in $(COMPARE_RUN)_*/spec/offset_compare/*/run.log; do \
+	  printf '%-22s' $$(basename $$(dirname $$log)); \
+	  grep -E '^(old_mv|new_mv|gap_mv|fine_old_mv|fine_new_mv|old_gain|new_gain) ' $$log \
+	    | awk '{ printf "  %s %.4f", $$1, $$3 }'; echo; \
+	done
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

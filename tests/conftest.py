@@ -68,7 +68,7 @@ def ramp_samples(widths, step):
 
 
 def ramp_bench(values, thresholds, lead=0, lead_code=None, vdd=1.8, period=10e-9,
-               valid=(0.6, 1.1)):
+               valid=(0.6, 1.1), pin_gain=0.95, pin_lag=-0.8e-3):
     values = np.asarray(values, dtype=float)
     thresholds = np.asarray(thresholds, dtype=float)
     bits = len(thresholds)
@@ -88,12 +88,16 @@ def ramp_bench(values, thresholds, lead=0, lead_code=None, vdd=1.8, period=10e-9
                    (fall + period / 2 - EDGE / 2, 0.0), (fall + period / 2 + EDGE / 2, vdd)]
     signals["v(clk)"] = [points]
 
-    # differential input around 0.9 V, linear between sampling edges
+    # differential input around 0.9 V, linear between sampling edges, with
+    # the pins inside the source by pin_gain and lagging by pin_lag
     slope = (inputs[-1] - inputs[-2]) / period if len(inputs) > 1 else 0.0
     points = [(0.0, inputs[0])] + list(zip(falls[:-1], inputs))
     points.append((end, inputs[-1] + slope * (end - falls[-2])))
-    signals["v(vinp)"] = [[(t, 0.9 + v / 2) for t, v in points]]
-    signals["v(vinn)"] = [[(t, 0.9 - v / 2) for t, v in points]]
+    signals["v(vinp_s)"] = [[(t, 0.9 + v / 2) for t, v in points]]
+    signals["v(vinn_s)"] = [[(t, 0.9 - v / 2) for t, v in points]]
+    seen = [(t, pin_gain * v + pin_lag) for t, v in points]
+    signals["v(vinp)"] = [[(t, 0.9 + v / 2) for t, v in seen]]
+    signals["v(vinn)"] = [[(t, 0.9 - v / 2) for t, v in seen]]
 
     # thermometer valid from valid[0] to valid[1] periods after its sampling edge
     for k in range(1, bits + 1):

@@ -77,6 +77,67 @@ def test_ramp_reads_absolute_path(run_post, tmp_path):
     assert figures["transition_3_mv"] == pytest.approx(-75, abs=1e-5)
 
 
+# ------------------------------------------------------------------------------
+# Ramp referred to the source
+# ------------------------------------------------------------------------------
+# In ramp_source.txt the pins carry 0.96 of the source difference less 0.6 mV,
+# so transitions read at the pins would land 2 to 6 mV off, and the gain loss
+# of 4 % gives 48 kOhm behind the two 1 kOhm resistors.
+
+SOURCE = ["ramp", "--file", "ramp_source.txt", "--skip", "3", "--pins", "v(vinp),v(vinn)"]
+
+
+def test_ramp_source_known_answer(run_post):
+    completed, figures = run_post(SOURCE + ["--supply", "v(vdd):i(vdd)"], CASES)
+    assert completed.returncode == 0, completed.stderr
+
+    transitions = [-140, -90, -40, 0, 60, 110, 150]
+    assert list(figures) == (["codes", "dnl_lsb", "transition_error_mv"]
+                             + [f"transition_{k}_mv" for k in range(1, 8)]
+                             + ["conversions", "input_gain_loss_pct", "input_resistance_kohm",
+                                "power_mw"])
+    assert figures["codes"] == 8
+    assert figures["conversions"] == 40
+    assert figures["dnl_lsb"] == pytest.approx(7 / 29, abs=1e-6)
+    assert figures["transition_error_mv"] == pytest.approx(10, abs=1e-3)
+    for k, level in enumerate(transitions, 1):
+        assert figures[f"transition_{k}_mv"] == pytest.approx(level, abs=1e-3)
+    assert figures["input_gain_loss_pct"] == pytest.approx(4, abs=1e-4)
+    assert figures["input_resistance_kohm"] == pytest.approx(48, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(3.6, abs=1e-6)
+
+
+def test_ramp_source_at_pins_differs(run_post):
+    completed, figures = run_post(SOURCE + ["--vinp", "v(vinp)", "--vinn", "v(vinn)"], CASES)
+    assert_failed(completed)
+    assert "must sit inside the source" in completed.stderr
+
+    completed, figures = run_post(["ramp", "--file", "ramp_source.txt", "--skip", "3",
+                                   "--vinp", "v(vinp)", "--vinn", "v(vinn)"], CASES)
+    assert completed.returncode == 0, completed.stderr
+    assert figures["transition_1_mv"] == pytest.approx(-135, abs=1e-3)
+
+
+def test_ramp_source_other_resistance(run_post):
+    completed, figures = run_post(SOURCE + ["--source-kohm", "2"], CASES)
+    assert completed.returncode == 0, completed.stderr
+    assert figures["input_gain_loss_pct"] == pytest.approx(4, abs=1e-4)
+    assert figures["input_resistance_kohm"] == pytest.approx(96, abs=1e-3)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--vinp", "v(vinn_s)", "--vinn", "v(vinp_s)"], "swapped"),
+    (["--pins", "v(vinn),v(vinp)"], "must sit inside"),
+    (["--pins", "v(vinp)"], "VINP,VINN"),
+    (["--pins", "v(vinp),v(vinx)"], "no column v(vinx)"),
+    (["--source-kohm", "0"], "must be positive"),
+])
+def test_ramp_source_refusals(run_post, arguments, message):
+    completed, _ = run_post(SOURCE + arguments, CASES)
+    assert_failed(completed)
+    assert message in completed.stderr
+
+
 @pytest.mark.parametrize("arguments, vdd", [
     (["--skip", "0"], "1.8"),
     (["--skip", "2", "--therm", "v(t1),v(t2),v(t3),v(t4),v(t5),v(t6),v(t8)"], "1.8"),

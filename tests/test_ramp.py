@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import ramp_bench, ramp_samples
-from wolvane.ramp import code_density_dnl, measure_ramp, transition_levels
+from wolvane.ramp import code_density_dnl, input_loading, measure_ramp, transition_levels
 from wolvane.waveform import MeasurementError, Waveform
 
 # code 2 narrowed to 20 and code 5 widened to 75 samples of 1 mV
@@ -113,6 +113,41 @@ def test_missing_inner_code():
 
 def test_dnl_without_inner_codes():
     np.testing.assert_array_equal(code_density_dnl([0, 0, 7, 7]), [-1] * 6)
+
+
+# ------------------------------------------------------------------------------
+# Source and pins
+# ------------------------------------------------------------------------------
+
+def test_transitions_come_from_the_source():
+    wave, _ = bench(pin_gain=0.5, pin_lag=3e-3)
+    result = measure_ramp(wave, 1.8)
+    np.testing.assert_allclose(result.transitions, TRANSITIONS, rtol=0, atol=1e-9)
+    at_pins = measure_ramp(wave, 1.8, vinp="v(vinp)", vinn="v(vinn)")
+    np.testing.assert_allclose(at_pins.transitions, TRANSITIONS / 2 + 3e-3, rtol=0, atol=1e-9)
+
+
+@pytest.mark.parametrize("gain, kohm", [(0.9, 18.0), (0.976, 81.333333)])
+def test_input_loading(gain, kohm):
+    wave, _ = bench(pin_gain=gain, pin_lag=-1e-3)
+    result = measure_ramp(wave, 1.8)
+    loading = input_loading(wave, result.sample_edges)
+    assert loading.loss == pytest.approx(1 - gain, abs=1e-9)
+    assert loading.resistance == pytest.approx(kohm * 1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain", [1.02, -0.95])
+def test_input_loading_refuses_pins_outside_source(gain):
+    wave, _ = bench(pin_gain=gain, pin_lag=0.0)
+    result = measure_ramp(wave, 1.8)
+    with pytest.raises(MeasurementError, match="must sit inside the source"):
+        input_loading(wave, result.sample_edges)
+
+
+def test_swapped_inputs_fail():
+    wave, _ = bench()
+    with pytest.raises(MeasurementError, match="swapped"):
+        measure_ramp(wave, 1.8, vinp="v(vinn_s)", vinn="v(vinp_s)")
 
 
 # ------------------------------------------------------------------------------

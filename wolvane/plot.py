@@ -19,7 +19,7 @@ def ramp_figure(result, title, path):
 
     figure, (transfer, dnl) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     transfer.step(result.samples * 1e3, result.codes, where="mid", color="tab:blue")
-    transfer.set_xlabel("VINP - VINN (mV)")
+    transfer.set_xlabel("VINP - VINN at the source (mV)")
     transfer.set_ylabel("code")
     transfer.set_yticks(range(8))
     transfer.grid(alpha=0.3)

@@ -11,7 +11,7 @@ import numpy as np
 
 from wolvane.kickback import tap_kick
 from wolvane.power import average_power_mw
-from wolvane.ramp import measure_ramp, thermometer_names
+from wolvane.ramp import input_loading, measure_ramp, thermometer_names
 from wolvane.timing import decision_time
 from wolvane.waveform import MeasurementError, read
 
@@ -64,6 +64,13 @@ def name_list(text):
     return names
 
 
+def pin_pair(text):
+    names = name_list(text)
+    if len(names) != 2:
+        raise argparse.ArgumentTypeError(f"pins {text!r} are not VINP,VINN")
+    return names
+
+
 def supply_pair(text):
     parts = text.split(":")
     if len(parts) != 2 or not all(part.strip() for part in parts):
@@ -102,6 +109,12 @@ def ramp(options):
     for k, level in enumerate(result.transitions, 1):
         figures.append(figure(f"transition_{k}_mv", level * 1e3))
     figures.append(figure("conversions", result.conversions))
+
+    if options.pins:
+        loading = input_loading(wave, result.sample_edges, (options.vinp, options.vinn),
+                                options.pins, options.source_kohm * 1e3)
+        figures.append(figure("input_gain_loss_pct", loading.loss * 100))
+        figures.append(figure("input_resistance_kohm", loading.resistance * 1e-3))
 
     if options.supply:
         sources = [wave.columns(pair) for pair in options.supply]
@@ -148,8 +161,14 @@ def parser():
                                   help="codes, DNL, transitions and power of a ramp run")
     command.add_argument("--file", required=True)
     command.add_argument("--clk", default="v(clk)")
-    command.add_argument("--vinp", default="v(vinp)")
-    command.add_argument("--vinn", default="v(vinn)")
+    command.add_argument("--vinp", default="v(vinp_s)",
+                         help="positive input at the source, behind its resistor")
+    command.add_argument("--vinn", default="v(vinn_s)",
+                         help="negative input at the source, behind its resistor")
+    command.add_argument("--pins", type=pin_pair, default=None, metavar="VINP,VINN",
+                         help="input columns at the pins, for the gain loss and input resistance")
+    command.add_argument("--source-kohm", type=float, default=1.0,
+                         help="source resistance of each input (default 1 kOhm)")
     command.add_argument("--therm", type=name_list, default=None,
                          help="thermometer columns, lowest first (default v(t1) to v(t7))")
     command.add_argument("--supply", type=supply_pair, action="append", default=[],

@@ -57,7 +57,7 @@ class RampResult:
 # Conversion n samples the input at falling edge n and is read at edge n + 1,
 # where the encoder captures it. The last edge only closes a conversion.
 
-def sample_conversions(wave, vdd, clk="v(clk)", vinp="v(vinp)", vinn="v(vinn)",
+def sample_conversions(wave, vdd, clk="v(clk)", vinp="v(vinp_s)", vinn="v(vinn_s)",
                        therm=None, skip=0, bits=3):
     if bits < 2:
         raise MeasurementError(f"a ramp test needs at least two bits (got {bits})")
@@ -89,6 +89,12 @@ def sample_conversions(wave, vdd, clk="v(clk)", vinp="v(vinp)", vinn="v(vinn)",
     levels = np.array([np.interp(capture_edges, t, bit) for bit in thermometer])
     high = levels > vdd / 2
     codes = high.sum(axis=0)
+
+    # With the input columns swapped the codes fall as the input rises, which
+    # the code density alone would not show on a symmetric ramp.
+    if np.ptp(codes) > 0 and np.corrcoef(samples, codes)[0, 1] <= 0:
+        raise MeasurementError(
+            f"{wave.source}: codes fall as {vinp} - {vinn} rises; are the input columns swapped?")
 
     expected = np.arange(len(therm))[:, None] < codes[None, :]
     bubbles = int(np.count_nonzero(np.any(high != expected, axis=0)))
@@ -153,7 +159,7 @@ def ideal_transitions(bits=3, lsb=0.05):
 # Ramp test
 # ------------------------------------------------------------------------------
 
-def measure_ramp(wave, vdd, clk="v(clk)", vinp="v(vinp)", vinn="v(vinn)", therm=None,
+def measure_ramp(wave, vdd, clk="v(clk)", vinp="v(vinp_s)", vinn="v(vinn_s)", therm=None,
                  skip=0, bits=3, lsb=0.05):
     if not lsb > 0:
         raise MeasurementError(f"LSB must be positive (got {lsb})")
@@ -172,3 +178,47 @@ def measure_ramp(wave, vdd, clk="v(clk)", vinp="v(vinp)", vinn="v(vinn)", therm=
         step=step,
         bubbles=bubbles,
     )
+
+
+# ------------------------------------------------------------------------------
+# Input loading
+# ------------------------------------------------------------------------------
+# The switched input draws charge through the source resistors, so the pins
+# sit inside the source. A line fitted to the pin difference against the
+# source difference at the sampling edges gives the gain through the source,
+# and its intercept takes up the lag behind the ramp.
+
+@dataclass
+class InputLoading:
+    gain:       float
+    resistance: float
+
+    @property
+    def loss(self):
+        return 1.0 - self.gain
+
+
+def input_loading(wave, sample_edges, source=("v(vinp_s)", "v(vinn_s)"),
+                  pins=("v(vinp)", "v(vinn)"), source_ohm=1e3):
+    if not source_ohm > 0:
+        raise MeasurementError(f"source resistance must be positive (got {source_ohm})")
+    sample_edges = np.asarray(sample_edges, dtype=float)
+    if len(sample_edges) < 2:
+        raise MeasurementError("input loading needs at least two sampling edges")
+
+    t = wave.time
+    source_p, source_n, pin_p, pin_n = wave.columns([*source, *pins])
+    applied = np.interp(sample_edges, t, source_p - source_n)
+    seen = np.interp(sample_edges, t, pin_p - pin_n)
+    if np.ptp(applied) == 0:
+        raise MeasurementError("the source difference does not change over the ramp")
+
+    gain = float(np.polyfit(applied, seen, 1)[0])
+    if not 0 < gain < 1:
+        raise MeasurementError(
+            f"gain from {source[0]} - {source[1]} to {pins[0]} - {pins[1]} is {gain:.6g}; "
+            f"the pins must sit inside the source")
+
+    # Each side's source resistor is in series with the differential input.
+    resistance = 2 * source_ohm * gain / (1 - gain)
+    return InputLoading(gain=gain, resistance=resistance)
