@@ -171,18 +171,3 @@ C {devices/lab_pin.sym} 1780 2000 0 0 {name=l90 lab=Q}
 C {devices/lab_pin.sym} 1820 2030 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 1820 2000 0 1 {name=l92 lab=VSS}
 T {1/0.15 nfet.} 1700 2060 0 0 0.2 0.2 {}
-
-T {wire loads} 400 2280 0 0 0.3 0.3 {}
-C {devices/capa.sym} 500 2400 0 0 {name=Cwop value=2f}
-C {devices/lab_pin.sym} 500 2370 0 1 {name=l93 lab=OP}
-C {devices/lab_pin.sym} 500 2430 0 1 {name=l94 lab=VSS}
-C {devices/capa.sym} 700 2400 0 0 {name=Cwon value=2f}
-C {devices/lab_pin.sym} 700 2370 0 1 {name=l95 lab=ON}
-C {devices/lab_pin.sym} 700 2430 0 1 {name=l96 lab=VSS}
-C {devices/capa.sym} 900 2400 0 0 {name=Cwx value=1f}
-C {devices/lab_pin.sym} 900 2370 0 1 {name=l97 lab=X}
-C {devices/lab_pin.sym} 900 2430 0 1 {name=l98 lab=VSS}
-C {devices/capa.sym} 1100 2400 0 0 {name=Cwy value=1f}
-C {devices/lab_pin.sym} 1100 2370 0 1 {name=l99 lab=Y}
-C {devices/lab_pin.sym} 1100 2430 0 1 {name=l100 lab=VSS}
-T {Estimated routing parasitics.} 460 2460 0 0 0.2 0.2 {}

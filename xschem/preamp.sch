@@ -99,21 +99,3 @@ C {devices/lab_pin.sym} 3080 400 0 0 {name=l36 lab=P1B}
 C {devices/lab_pin.sym} 3120 370 0 1 {name=l37 lab=OUTN}
 C {devices/lab_pin.sym} 3120 400 0 1 {name=l38 lab=VDD}
 T {4/0.15 pfet, body at VDD, as Mazpp.} 3000 460 0 0 0.2 0.2 {}
-
-T {wire loads} 1500 680 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1600 800 0 0 {name=Cwdp value=6f}
-C {devices/lab_pin.sym} 1600 770 0 1 {name=l39 lab=DP}
-C {devices/lab_pin.sym} 1600 830 0 1 {name=l40 lab=VSS}
-C {devices/capa.sym} 1800 800 0 0 {name=Cwdn value=6f}
-C {devices/lab_pin.sym} 1800 770 0 1 {name=l41 lab=DN}
-C {devices/lab_pin.sym} 1800 830 0 1 {name=l42 lab=VSS}
-C {devices/capa.sym} 2000 800 0 0 {name=Cwop value=2f}
-C {devices/lab_pin.sym} 2000 770 0 1 {name=l43 lab=OUTP}
-C {devices/lab_pin.sym} 2000 830 0 1 {name=l44 lab=VSS}
-C {devices/capa.sym} 2200 800 0 0 {name=Cwon value=2f}
-C {devices/lab_pin.sym} 2200 770 0 1 {name=l45 lab=OUTN}
-C {devices/lab_pin.sym} 2200 830 0 1 {name=l46 lab=VSS}
-C {devices/capa.sym} 2400 800 0 0 {name=Cwt value=2f}
-C {devices/lab_pin.sym} 2400 770 0 1 {name=l47 lab=TAIL}
-C {devices/lab_pin.sym} 2400 830 0 1 {name=l48 lab=VSS}
-T {Estimated routing and plate parasitics.} 1560 860 0 0 0.2 0.2 {}

@@ -129,32 +129,3 @@ C {devices/lab_pin.sym} 1980 1200 0 0 {name=l50 lab=P1EB}
 C {devices/lab_pin.sym} 2020 1170 0 1 {name=l51 lab=GN}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l52 lab=VDD}
 T {8/0.15 pfet, body at VDD, as Mazpp.} 1900 1260 0 0 0.2 0.2 {}
-
-T {wire loads} 400 1480 0 0 0.3 0.3 {}
-C {devices/capa.sym} 500 1600 0 0 {name=Cwxp value=6f}
-C {devices/lab_pin.sym} 500 1570 0 1 {name=l53 lab=XP}
-C {devices/lab_pin.sym} 500 1630 0 1 {name=l54 lab=VSS}
-C {devices/capa.sym} 700 1600 0 0 {name=Cwxn value=6f}
-C {devices/lab_pin.sym} 700 1570 0 1 {name=l55 lab=XN}
-C {devices/lab_pin.sym} 700 1630 0 1 {name=l56 lab=VSS}
-C {devices/capa.sym} 900 1600 0 0 {name=Cwgp value=2f}
-C {devices/lab_pin.sym} 900 1570 0 1 {name=l57 lab=GP}
-C {devices/lab_pin.sym} 900 1630 0 1 {name=l58 lab=VSS}
-C {devices/capa.sym} 1100 1600 0 0 {name=Cwgn value=2f}
-C {devices/lab_pin.sym} 1100 1570 0 1 {name=l59 lab=GN}
-C {devices/lab_pin.sym} 1100 1630 0 1 {name=l60 lab=VSS}
-T {Estimated routing and plate parasitics.} 460 1660 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1600 0 0 {name=Cwvinp value=20f}
-C {devices/lab_pin.sym} 1500 1570 0 1 {name=l61 lab=VINP}
-C {devices/lab_pin.sym} 1500 1630 0 1 {name=l62 lab=VSS}
-C {devices/capa.sym} 1700 1600 0 0 {name=Cwvinn value=20f}
-C {devices/lab_pin.sym} 1700 1570 0 1 {name=l63 lab=VINN}
-C {devices/lab_pin.sym} 1700 1630 0 1 {name=l64 lab=VSS}
-T {N-well of the own-well input pfets.} 1460 1660 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 1600 0 0 {name=Cwvrp value=10f}
-C {devices/lab_pin.sym} 2100 1570 0 1 {name=l65 lab=VRP}
-C {devices/lab_pin.sym} 2100 1630 0 1 {name=l66 lab=VSS}
-C {devices/capa.sym} 2300 1600 0 0 {name=Cwvrn value=10f}
-C {devices/lab_pin.sym} 2300 1570 0 1 {name=l67 lab=VRN}
-C {devices/lab_pin.sym} 2300 1630 0 1 {name=l68 lab=VSS}
-T {Estimated routing and plate parasitics.} 2060 1660 0 0 0.2 0.2 {}
