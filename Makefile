@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all kit netlists ramp test clean
+.PHONY: all kit netlists layout ramp test clean
 
 all: netlists build/netlist/comparator.spice
 
@@ -43,6 +43,26 @@ build/netlist/comparator.spice: netlist/comparator.spice build/netlist/sampler.s
 	cat $^ > $@
 
 # ------------------------------------------------------------------------------
+# Comparator layout
+# ------------------------------------------------------------------------------
+# Magic exits 0 even when the script fails, so the log is searched and the GDS
+# must have been written anew.
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	@command -v magic >/dev/null || { echo "make: magic is not installed" >&2; exit 1; }
+	@[ -f "$(MAGICRC)" ] || { echo "make: no sky130A kit at PDK_ROOT=$(PDK_ROOT)" \
+	  "($(MAGICRC) is missing)" >&2; exit 1; }
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
+	@if grep -n "Error parsing" $(@D)/magic.log; then rm -f $@; exit 1; fi
+	@[ -s $@ ] || { echo "make: magic wrote no $@, see $(@D)/magic.log" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Typical ramp and CI
 # ------------------------------------------------------------------------------
 
@@ -55,7 +75,7 @@ ramp: all
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all
+test: all layout
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -19,17 +19,28 @@ C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=VSS}
 
 T {loads} 400 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=Rl1 W=0.69 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=Rl1a W=0.69 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} 500 30 0 0 {name=l2 lab=DN}
+C {devices/lab_pin.sym} 500 30 0 0 {name=l2 lab=LN}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l3 lab=VSS}
-T {0.69x14 um, about 7.1 kOhm.
-0.27 V drop at 37.5 uA.} 400 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=Rl2 W=0.69 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=Rl1b W=0.69 L=6.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 -30 0 0 {name=l49 lab=LN}
+C {devices/lab_pin.sym} 700 30 0 0 {name=l50 lab=DN}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l51 lab=VSS}
+T {Two 0.69x6.6 um segments in series, about 7.1 kOhm.
+0.27 V drop at 37.5 uA. Split in two to interleave
+with Rl2. 6.6 um rather than 7 keeps the total of the
+0.69 um kit resistor at its one-piece 14 um value,
+which the second contact head would otherwise raise.} 400 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=Rl2a W=0.69 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l4 lab=VDD}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l5 lab=DP}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l5 lab=LP}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l6 lab=VSS}
-T {0.69x14 um, as Rl1.} 900 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=Rl2b W=0.69 L=6.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l52 lab=LP}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l53 lab=DP}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l54 lab=VSS}
+T {Two segments as Rl1a and Rl1b.} 900 160 0 0 0.2 0.2 {}
 
 T {input pair} 400 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M1 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
