@@ -97,11 +97,11 @@ proc device {name cell x y args} {
     select clear
 }
 
-# MOSFET with a tap ring, metal on the ring's lower or upper side
+# MOSFET with a tap ring, metal on the ring's lower side, upper side or both
 proc mos {name type x y spec {ring bottom}} {
     dict with spec {}
-    set side [expr {$ring eq "bottom" ? "viagb" : "viagt"}]
-    device $name sky130_fd_pr__${type}fet_01v8 $x $y w $w l $l nf $nf guard 1 $side 100
+    set sides [dict get {bottom {viagb 100} top {viagt 100} both {viagb 100 viagt 100}} $ring]
+    device $name sky130_fd_pr__${type}fet_01v8 $x $y w $w l $l nf $nf guard 1 {*}$sides
     set ::mos($name) [list $type $x $y $w $l $nf]
 }
 
@@ -490,7 +490,7 @@ proc latch {} {
     wire m2 -7.5 $inp $joiner(4) $inp
     wire m2 $joiner(2) $inn 7.5 $inn
     wire m2 -4.0 7.85 [strip in4 0] 7.85
-    wire m2 [strip in2 0] 7.3 4.0 7.3
+    wire m2 [expr {-[strip in4 0]}] 7.3 4.0 7.3
     wire m2 [strip in1 1] 6.75 [strip in4 1] 6.75
     via2 -7.5 $inp
     via2 7.5 $inn
@@ -504,7 +504,7 @@ proc latch {} {
     # cross-coupled nfets interdigitated, M3 M4 M3 M4
     for {set k 0} {$k < 4} {incr k} {
         set name cn$k
-        mos $name n [expr {($k - 1.5) * 1.73}] 11.7 $size(latch_cross_n)
+        mos $name n [expr {($k - 1.5) * 1.73}] 11.7 $size(latch_cross_n) both
         set joiner($k) [gate $name]
         if {$k % 2 == 0} {
             tap $name 0 12.4
@@ -517,14 +517,15 @@ proc latch {} {
         }
     }
     line latch VSS m1 [ring_y cn0]
+    wire m1 -5.0 [ring_y cn0 top] 5.0 [ring_y cn0 top]
     set top    [gate_y cn0 top]
     set bottom [gate_y cn0 bottom]
     set on_low $bottom
-    wire m2 -4.8 12.4 [strip cn2 0] 12.4
+    wire m2 -4.8 12.4 [strip cn2 1] 12.4
     wire m2 [strip cn1 0] 11.93 4.8 11.93
     wire m2 -4.0 11.47 [strip cn2 1] 11.47
-    wire m2 [strip cn1 1] 11.0 4.0 11.0
-    wire m2 $joiner(0) $top 4.8 $top
+    wire m2 [expr {-[strip cn2 1]}] 11.0 4.0 11.0
+    wire m2 [expr {-$joiner(3)}] $top 4.8 $top
     wire m2 -4.8 $bottom $joiner(3) $bottom
     foreach {x y} [list -4.8 12.4 4.8 11.93 -4.0 11.47 4.0 11.0 4.8 $top -4.8 $bottom] {
         via2 $x $y
@@ -533,7 +534,7 @@ proc latch {} {
     # cross-coupled pfets interdigitated, M5 M6 M5 M6, sources on VDD
     for {set k 0} {$k < 4} {incr k} {
         set name cp$k
-        mos $name p [expr {($k - 1.5) * 1.73}] 16.3 $size(latch_cross_p)
+        mos $name p [expr {($k - 1.5) * 1.73}] 16.3 $size(latch_cross_p) both
         set joiner($k) [gate $name]
         tap $name 1 15.5
         if {$k % 2 == 0} {
@@ -545,12 +546,13 @@ proc latch {} {
         }
     }
     line latch VDD m1 [ring_y cp0]
+    wire m1 -5.0 [ring_y cp0 top] 5.0 [ring_y cp0 top]
     line latch VDD m2 15.5
     set top    [gate_y cp0 top]
     set bottom [gate_y cp0 bottom]
-    wire m2 -4.8 16.8 [strip cp2 0] 16.8
+    wire m2 -4.8 16.8 [strip cp2 1] 16.8
     wire m2 [strip cp1 0] 16.3 4.8 16.3
-    wire m2 $joiner(0) $top 4.8 $top
+    wire m2 [expr {-$joiner(3)}] $top 4.8 $top
     wire m2 -4.8 $bottom $joiner(3) $bottom
     foreach {x y} [list -4.8 16.8 4.8 16.3 4.8 $top -4.8 $bottom] {
         via2 $x $y
@@ -575,10 +577,10 @@ proc latch {} {
         wire m2 $x $turn $column $turn
         via2 $column $turn
     }
-    wire m3 -4.0 7.85 -4.0 18.7
+    wire m3 -4.0 7.3 -4.0 18.7
     wire m3 4.0 7.3 4.0 18.7
     wire m3 -4.8 $on_low -4.8 26.17
-    wire m3 4.8 11.93 4.8 26.17
+    wire m3 4.8 $on_low 4.8 26.17
     rect nwell -3.8 14.2 3.8 22.2
 
     # inverters and NOR SR stage: nfets below, pfets above a channel whose
