@@ -41,3 +41,9 @@ With 20/0.15 pfet and 5/0.15 nfet reference gates, the trip points of comparator
 | 60/30 | 12.3 mV | 2.4 mV |
 
 The gates are now 60/15 (3.6 kOhm worst over 0.8 to 1.0 V at ss_cold), which removes the error at 0.95 V. The error at 0.85 V does not follow the gate width, so the reference gates are not its cause. A scratch deck of the same bench with the plates, taps and pins saved at 0.85 V showed the P2 edge pulling tap 1 from 0.83 to 0.62 V and the taps recovering with a time constant near 1 ns, but a ladder of half and of a quarter the resistance (11.46 and 22.92 um segments, scratch copies) left the error at 10.7 and 8.8 mV, so the taps are not its main cause either. At the sampling instant the pins were 6.6 mV inside the source differentially (3.8 mV at 0.9 V and 1.9 mV at 0.95 V). Each pin recharges seven input capacitors and their plate parasitics through the shared 1 kOhm and the input gates, with a time constant near 0.9 ns at ss_cold, and the residue after the track phase grows as the input gates weaken at low common mode. Input nfets of 20/0.15 and 30/0.15 in place of 10/0.15 (scratch copies) made the error worse at both ends (11.8 and 14.6 mV at 0.85 V, 8.8 and 13.5 mV at 0.95 V), because they add plate capacitance, so they were not kept. The residue is a gain loss through the source impedance, which the pin disturbance row and the source-referred transitions describe. The project's row outer_trip_common_mode bounds the error at 15 mV, which is the 25 mV of the transitions row less three sigma of a 3 mV offset and 1 mV of ladder mismatch.
+
+## 7. Operating points of the noise bench
+
+The noise bench holds the clock of one comparator copy high (track) and of another low (amplify), and takes a .noise run of each. In the first cut its operating points went through ngspice's transient fallback at ss_hot, ss_cold and ff_cold. Where gmin stepping succeeded instead, the nodesets were released at the first step, so the SR outputs settled balanced at 0.76 V at ss_cold, the state that D7 describes for the benches. Three causes were found in scratch copies of the bench's run deck at ss_cold and ff_cold. The preamplifier alone does not converge by Newton from a cold start at ss_cold, and does from a start of 0.4 V on its tail or of VDD - 0.3 V on its drains. The phase generators' NOR stacks hold nodes between two devices that are both off, with almost no conductance at -20 C. At ff_cold, .noise's own operating point still failed with every node set to the answer of an `op` of the same deck, while `op` and `ac` converged. A noiseless 10 pS from every node to ground (`.option rshunt=1e11`) ends that, and 1 pS does not. The bench now sets the SR stages, the LATCH_EN keeper, the phase nodes, the floating stack nodes and the preamplifier tails and drains with `.nodeset`, and uses rshunt = 1e11. Every corner (tt, ss_hot, ss_hot_lowrc, ss_cold, ff_cold) then converges by Newton alone in all five analyses, with no gmin or source stepping in the log.
+
+The first cut also left the lone preamplifier's outputs floating and referred its noise through an assumed divider of 0.75. The amplify copy is now a whole comparator with LATCH_EN low, whose three stage inputs are held at VAZ by noiseless 100 MOhm resistors, and its noise is referred by the measured gain from the reference to the latch inputs. The noise stored on the coupling capacitors in track is added as well. The estimate reads 1.024 mV at ss_hot_lowrc against 1.08 mV before.
