@@ -47,3 +47,7 @@ The gates are now 60/15 (3.6 kOhm worst over 0.8 to 1.0 V at ss_cold), which rem
 The noise bench holds the clock of one comparator copy high (track) and of another low (amplify), and takes a .noise run of each. In the first cut its operating points went through ngspice's transient fallback at ss_hot, ss_cold and ff_cold. Where gmin stepping succeeded instead, the nodesets were released at the first step, so the SR outputs settled balanced at 0.76 V at ss_cold, the state that D7 describes for the benches. Three causes were found in scratch copies of the bench's run deck at ss_cold and ff_cold. The preamplifier alone does not converge by Newton from a cold start at ss_cold, and does from a start of 0.4 V on its tail or of VDD - 0.3 V on its drains. The phase generators' NOR stacks hold nodes between two devices that are both off, with almost no conductance at -20 C. At ff_cold, .noise's own operating point still failed with every node set to the answer of an `op` of the same deck, while `op` and `ac` converged. A noiseless 10 pS from every node to ground (`.option rshunt=1e11`) ends that, and 1 pS does not. The bench now sets the SR stages, the LATCH_EN keeper, the phase nodes, the floating stack nodes and the preamplifier tails and drains with `.nodeset`, and uses rshunt = 1e11. Every corner (tt, ss_hot, ss_hot_lowrc, ss_cold, ff_cold) then converges by Newton alone in all five analyses, with no gmin or source stepping in the log.
 
 The first cut also left the lone preamplifier's outputs floating and referred its noise through an assumed divider of 0.75. The amplify copy is now a whole comparator with LATCH_EN low, whose three stage inputs are held at VAZ by noiseless 100 MOhm resistors, and its noise is referred by the measured gain from the reference to the latch inputs. The noise stored on the coupling capacitors in track is added as well. The estimate reads 1.024 mV at ss_hot_lowrc against 1.08 mV before.
+
+## 8. Start state of the whole-converter benches
+
+The benches that include the shared fixture take their operating point by gmin stepping (true gmin stepping at tt, dynamic at ss_cold, seen in the logs of the first_valid bench). Stepping releases the fixture's nodesets on T1..T7, so the SR stages may start balanced, as T4 did at ss_cold in the first cut. The first_valid bench measures what this costs. With +75 mV at the input, the first conversion read after power-up and the first read after LATCH_EN rises both carry the right code at tt and at ss_cold, and T1..T7 hold it from 7.6 ns (tt) and 8.8 ns (ss_cold) after time zero, and from 6.6 ns and 7.8 ns after LATCH_EN rises (`signoff sim signoff/wolvane.toml first_valid --corner tt,ss_cold -j 2`). The fixture itself is not changed here. The starting nodesets and the rshunt of the noise bench (note 7) are the candidate fix for it.
