@@ -55,12 +55,12 @@ xld6 t6 0 0 vdig vdig tl6 sky130_fd_sc_hd__inv_1
 xld7 t7 0 0 vdig vdig tl7 sky130_fd_sc_hd__inv_1
 
 * The phase generator's non-overlap loops and the SR stages are bistable at
-* the operating point. Without the phase lines set, the first Newton pass
-* fails and gmin stepping leaves some SR stages at their metastable point,
-* after 1700 iterations. The phase lines are set to track and every SR stage
-* to a low output, which converges in about 30.
+* the operating point. The phase lines are set to track. With the extracted
+* comparator Newton still fails and gmin stepping releases nodesets, which
+* left every SR stage balanced at 0.85 V at tt. So the SR stages are held at
+* a low output by .ic, which binds the transient's operating point only.
 .nodeset v(xadc.p1)={vdd} v(xadc.p1b)=0 v(xadc.p1e)={vdd} v(xadc.p1eb)=0
 + v(xadc.p2)=0 v(xadc.p2b)={vdd} v(xadc.pl)=0
-.nodeset v(t1)=0 v(t2)=0 v(t3)=0 v(t4)=0 v(t5)=0 v(t6)=0 v(t7)=0
-.nodeset v(xadc.tb1)={vdd} v(xadc.tb2)={vdd} v(xadc.tb3)={vdd} v(xadc.tb4)={vdd}
+.ic v(t1)=0 v(t2)=0 v(t3)=0 v(t4)=0 v(t5)=0 v(t6)=0 v(t7)=0
+.ic v(xadc.tb1)={vdd} v(xadc.tb2)={vdd} v(xadc.tb3)={vdd} v(xadc.tb4)={vdd}
 + v(xadc.tb5)={vdd} v(xadc.tb6)={vdd} v(xadc.tb7)={vdd}

@@ -50,4 +50,4 @@ The first cut also left the lone preamplifier's outputs floating and referred it
 
 ## 8. Start state of the whole-converter benches
 
-The benches that include the shared fixture take their operating point by gmin stepping (true gmin stepping at tt, dynamic at ss_cold, seen in the logs of the first_valid bench). Stepping releases the fixture's nodesets on T1..T7, so the SR stages may start balanced, as T4 did at ss_cold in the first cut. The first_valid bench measures what this costs. With +75 mV at the input, the first conversion read after power-up and the first read after LATCH_EN rises both carry the right code at tt and at ss_cold, and T1..T7 hold it from 7.6 ns (tt) and 8.8 ns (ss_cold) after time zero, and from 6.6 ns and 7.8 ns after LATCH_EN rises (`signoff sim signoff/wolvane.toml first_valid --corner tt,ss_cold -j 2`). The fixture itself is not changed here. The starting nodesets and the rshunt of the noise bench (note 7) are the candidate fix for it.
+The benches that include the shared fixture set the phase lines to track and every SR stage to a low output. On the schematic this converged by Newton in about 30 iterations. With the extracted comparator the first Newton pass fails at tt and dynamic gmin stepping takes over, which releases nodesets, so every SR stage started balanced at 0.85 V (the state that D7 describes, seen in a copy of the first_valid deck at tt that printed T1, T4, T7 and TB4 at time zero). The SR outputs are now set by `.ic`, which binds the transient's operating point and is released at time zero, and they start at 0 V and VDD. With +75 mV at the input, the first conversion read after power-up and the first read after LATCH_EN rises both carry the right code at tt and at ss_cold (`signoff sim signoff/wolvane.toml first_valid --corner tt,ss_cold`, extracted comparator).
