@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all kit netlists layout ramp crossings offset-compare test clean
+.PHONY: all kit netlists layout extract ramp crossings offset-compare test clean
 
 all: netlists build/netlist/comparator.spice
 
@@ -62,6 +62,16 @@ build/layout/comparator.gds: layout/comparator.tcl
 	@if grep -n "Error parsing" $(@D)/magic.log; then rm -f $@; exit 1; fi
 	@[ -s $@ ] || { echo "make: magic wrote no $@, see $(@D)/magic.log" >&2; exit 1; }
 
+# Magic's extraction through signoff, with the parallel fingers joined for the
+# converter's benches
+
+extract: build/extracted/comparator_merged.spice
+
+build/extracted/comparator_merged.spice: build/layout/comparator.gds build/netlist/comparator.spice \
+                                         layout/merge_fingers.py
+	signoff extract signoff/comparator.toml comparator
+	$(PYTHON) layout/merge_fingers.py build/extracted/comparator.spice $@
+
 # ------------------------------------------------------------------------------
 # Typical ramp and CI
 # ------------------------------------------------------------------------------
@@ -113,7 +123,7 @@ offset-compare: all
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all layout
+test: all layout extract
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
