@@ -4,38 +4,25 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Switch gates of one comparator
-* ------------------------------------------------------------------------------
-* Every gate is a kit transistor with drain, source and body on its own rail.
-* The widths are the sums of one comparator's switch gates on each line:
-*   P1    input nfets 2 x 10, preamp auto-zero nfets 4 x 1
-*   P1B   input pfets 2 x 40, preamp auto-zero pfets 4 x 4
-*   P1E   stage-1 auto-zero nfets 2 x 1, rounded up to 4
-*   P1EB  stage-1 auto-zero pfets 2 x 8
-*   P2    reference nfets 2 x 15,  P2B reference pfets 2 x 60
-*   PL    latch tail nfet 4, reset pfets 4 x 1
-* The converter benches load the generator with the real comparators.
-
-.subckt comparator_load p1e p1eb p1 p1b p2 p2b pl vddl vss
-xp1   vss p1   vss vss  sky130_fd_pr__nfet_01v8 l=0.15 w=24 ad=6.96  as=6.96  pd=48.58  ps=48.58
-xp1b  vddl p1b vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=96 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xp1e  vss p1e  vss vss  sky130_fd_pr__nfet_01v8 l=0.15 w=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
-xp1eb vddl p1eb vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=16 ad=4.64 as=4.64  pd=32.58  ps=32.58
-xp2   vss p2   vss vss  sky130_fd_pr__nfet_01v8 l=0.15 w=30 ad=8.7   as=8.7   pd=60.58  ps=60.58
-xp2b  vddl p2b vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=120 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xpln  vss pl   vss vss  sky130_fd_pr__nfet_01v8 l=0.15 w=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
-xplp  vddl pl  vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16  as=1.16  pd=8.58   ps=8.58
-.ends comparator_load
-
-* ------------------------------------------------------------------------------
 * Supplies and clock
 * ------------------------------------------------------------------------------
 * The phase generator has its own supply so that its power can be read alone.
-* The clock cell and the loads run from vddl.
+* The clock cell and the comparators run from vddl.
 
 vdd    vdd      0 {vdd}
 vddl   vddl     0 {vdd}
 vlatch latch_en 0 {vdd}
+
+* steady input of +10 mV against equal taps, and the bias
+vinp   vinp_s   0 0.905
+vinn   vinn_s   0 0.895
+rinp   vinp_s   vinp 1k
+rinn   vinn_s   vinn 1k
+vref   ref_s    0 0.9
+rref   ref_s    ref  10
+ibias  vddl     ibias 20u
+robias vddl     ibias 10meg
+xbias  ibias vbn vaz vddl 0 bias
 
 * The kit inverter turns this around, so CLK is high in the first half of each
 * period. CLK starts high, which opens the enable latch from the first step.
@@ -45,15 +32,26 @@ xclk   clk_src 0 0 vddl vddl clk sky130_fd_sc_hd__inv_4
 * ------------------------------------------------------------------------------
 * Phase generator and seven comparators
 * ------------------------------------------------------------------------------
+* The comparators are the drawn ones, extracted, so the lines carry their
+* trunks and the coupling between neighbouring trunks.
 
 xpg    clk latch_en p1e p1eb p1 p1b p2 p2b pl vdd 0 phase_gen
-xload1 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
-xload2 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
-xload3 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
-xload4 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
-xload5 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
-xload6 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
-xload7 p1e p1eb p1 p1b p2 p2b pl vddl 0 comparator_load
+xcomp1 vinp vinn ref ref vaz vbn p1e p1eb p1 p1b p2 p2b pl t1 tb1 vddl 0 comparator
+xcomp2 vinp vinn ref ref vaz vbn p1e p1eb p1 p1b p2 p2b pl t2 tb2 vddl 0 comparator
+xcomp3 vinp vinn ref ref vaz vbn p1e p1eb p1 p1b p2 p2b pl t3 tb3 vddl 0 comparator
+xcomp4 vinp vinn ref ref vaz vbn p1e p1eb p1 p1b p2 p2b pl t4 tb4 vddl 0 comparator
+xcomp5 vinp vinn ref ref vaz vbn p1e p1eb p1 p1b p2 p2b pl t5 tb5 vddl 0 comparator
+xcomp6 vinp vinn ref ref vaz vbn p1e p1eb p1 p1b p2 p2b pl t6 tb6 vddl 0 comparator
+xcomp7 vinp vinn ref ref vaz vbn p1e p1eb p1 p1b p2 p2b pl t7 tb7 vddl 0 comparator
+
+* top-level phase lines across the comparator row, as in netlist/wolvane.spice
+cwp1e  p1e  0 25f
+cwp1eb p1eb 0 25f
+cwp1   p1   0 25f
+cwp1b  p1b  0 25f
+cwp2   p2   0 25f
+cwp2b  p2b  0 25f
+cwpl   pl   0 25f
 
 * ------------------------------------------------------------------------------
 * Measurement

@@ -36,4 +36,13 @@ cwtap7 TAP7 VSS 10f
 cwvaz  VAZ  VSS 40f
 cwvbn  VBN  VSS 40f
 
+* Each phase line crosses the row of seven comparators, about 220 um.
+cwp1e  P1E  VSS 25f
+cwp1eb P1EB VSS 25f
+cwp1   P1   VSS 25f
+cwp1b  P1B  VSS 25f
+cwp2   P2   VSS 25f
+cwp2b  P2B  VSS 25f
+cwpl   PL   VSS 25f
+
 .ends wolvane
