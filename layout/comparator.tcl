@@ -174,7 +174,7 @@ proc tap {name j y} {
 proc dummy {name} {
     lassign $::mos($name) type x y w l nf
     rect m1 [expr {[strip $name 0] - 0.115}] [ring_y $name] \
-            [expr {[strip $name $nf] + 0.50}] [expr {[gate_y $name top] + 0.115}]
+            [expr {[strip $name $nf] + 0.115}] [expr {[gate_y $name top] + 0.115}]
 }
 
 # ------------------------------------------------------------------------------
@@ -183,7 +183,7 @@ proc dummy {name} {
 # Supplies, bias and phases cross every leaf as horizontal lines out to the
 # trunks at the comparator's sides. Each leaf records them here for the top.
 
-set edge 15.5
+set edge 16.3
 
 proc line {cell net layer y} {
     global edge
@@ -193,6 +193,73 @@ proc line {cell net layer y} {
         rect m2 -$edge [expr {$y - 0.13}] $edge [expr {$y + 0.13}]
     }
     lappend ::lines($cell) [list $net $layer $y]
+}
+
+# ==============================================================================
+# Input pairs
+# ==============================================================================
+# Common centroid, dummy A B B A dummy, one finger a unit in its own tap ring.
+# The right half is wired as the mirror of the left. In every unit the gate
+# strap runs beside the drain, on the inner side for A and the outer side for
+# B, so the straps of A and B face each other and each source faces a source
+# or a dummy. A joins its gates on the upper row and its drains above the
+# centre line, B on the lower row and below it. The gate columns rise at
+# x = -7.5 (A) and 7.5 (B), the drain columns at -drain and drain, and every
+# column and wire is drawn to the same reach on both sides. The facing straps
+# need more room than shared ring sides leave, so each unit keeps its own
+# ring, 0.28 um from the next.
+
+proc pair {prefix y pitch spec drain tail_y} {
+    set units  {dummy a b b a dummy}
+    set offset 0.6
+    for {set k 0} {$k < 6} {incr k} {
+        set name $prefix$k
+        mos $name n [expr {($k - 2.5) * $pitch}] $y $spec both
+        set role [lindex $units $k]
+        if {$role eq "dummy"} {
+            dummy $name
+            continue
+        }
+        set right [expr {($k < 3) == ($role eq "a")}]
+        set joiner($k) [gate $name [expr {$right ? "right" : "left"}]]
+        set drain_x($k) [strip $name $right]
+        set source_x($k) [strip $name [expr {1 - $right}]]
+        via1 $source_x($k) $y
+        if {$role eq "a"} {
+            via1 $drain_x($k) [expr {$y + $offset}]
+            via1 $joiner($k) [gate_y $name top]
+        } else {
+            via1 $drain_x($k) [expr {$y - $offset}]
+            via1 $joiner($k) [gate_y $name bottom]
+        }
+    }
+    set top    [gate_y ${prefix}1 top]
+    set bottom [gate_y ${prefix}1 bottom]
+    set upper  [expr {$y + $offset}]
+    set lower  [expr {$y - $offset}]
+
+    # gates, drains and tail
+    wire m2 -7.5 $top $joiner(4) $top
+    wire m2 [expr {-$joiner(4)}] $bottom 7.5 $bottom
+    wire m2 -$drain $upper $drain_x(4) $upper
+    wire m2 [expr {-$drain_x(4)}] $lower $drain $lower
+    wire m2 $source_x(1) $y $source_x(4) $y
+    via2 -7.5 $top
+    via2 7.5 $bottom
+    via2 -$drain $upper
+    via2 $drain $lower
+    via2 0 $y
+
+    # the units' upper ring sides joined, as the lower ones are by a line
+    set span [expr {3 * $pitch}]
+    wire m1 -$span [ring_y ${prefix}0 top] $span [ring_y ${prefix}0 top]
+
+    # columns through both gate rows
+    set reach [expr {$top + 0.4}]
+    wire m3 -7.5 0 -7.5 $top
+    wire m3 7.5 0 7.5 $top
+    wire m3 0 $tail_y 0 $reach
+    return [expr {$bottom - 0.4}]
 }
 
 # ==============================================================================
@@ -208,8 +275,8 @@ proc autozero {cell yn yp nsize psize phase phaseb} {
     line $cell VSS m1 [ring_y azln]
     set phase_y [expr {$yn + 1.6}]
     line $cell $phase m2 $phase_y
-    foreach name {azln azrn} {
-        set joiner [gate $name]
+    foreach {name side} {azln left azrn right} {
+        set joiner [gate $name $side]
         via1 $joiner [gate_y $name top]
         wire m2 $joiner [gate_y $name top] $joiner $phase_y
         tap $name 0 $yn
@@ -232,8 +299,8 @@ proc autozero {cell yn yp nsize psize phase phaseb} {
     line $cell VDD m1 [ring_y azlp]
     line $cell $phaseb m2 $phaseb_y
     line $cell VAZ m2 $vaz_y
-    foreach name {azlp azrp} {
-        set joiner [gate $name]
+    foreach {name side} {azlp left azrp right} {
+        set joiner [gate $name $side]
         via1 $joiner [gate_y $name top]
         wire m2 $joiner [gate_y $name top] $joiner $phaseb_y
         tap $name 0 $low
@@ -356,46 +423,12 @@ proc preamp {} {
     wire m2 [strip mt 1] 3.625 [strip mt 5] 3.625
     via2 0 3.625
 
-    # input pair in common centroid: dummy, M1, M2, M2, M1, dummy
-    set units {dummy m1 m2 m2 m1 dummy}
-    set pair {}
-    for {set k 0} {$k < 6} {incr k} {
-        set name xp$k
-        mos $name n [expr {($k - 2.5) * 1.58}] 8.5 $size(preamp_pair)
-        set role [lindex $units $k]
-        if {$role eq "dummy"} {
-            dummy $name
-            continue
-        }
-        set joiner [gate $name]
-        tap $name 1 7.75
-        if {$role eq "m1"} {
-            tap $name 0 9.55
-            via1 $joiner [gate_y $name top]
-        } else {
-            tap $name 0 8.85
-            via1 $joiner [gate_y $name bottom]
-        }
-        lappend pair $name $joiner
-    }
+    # input pair, M1 as A and M2 as B
+    set low [pair xp 8.5 2.03 $size(preamp_pair) 5.5 3.625]
     line preamp VSS m1 [ring_y xp0]
-    set inp [gate_y xp1 top]
-    set inn [gate_y xp1 bottom]
-    wire m2 -7.5 $inp [lindex $pair 7] $inp
-    wire m2 [lindex $pair 3] $inn 7.5 $inn
-    wire m2 -5.5 9.55 [strip xp4 0] 9.55
-    wire m2 [strip xp2 0] 8.85 5.5 8.85
-    wire m2 [strip xp1 1] 7.75 [strip xp4 1] 7.75
-    via2 -7.5 $inp
-    via2 7.5 $inn
-    via2 -5.5 9.55
-    via2 5.5 8.85
-    via2 0 7.75
-    wire m3 0 3.625 0 7.75
-    wire m3 -7.5 0 -7.5 $inp
-    wire m3 7.5 0 7.5 $inn
 
-    # loads interleaved, Rl1a Rl2a Rl1b Rl2b between dummies
+    # loads interleaved between dummies, Rl1b Rl2a Rl1a Rl2b, so that the
+    # drains leave from the outer resistors as mirror images
     device rl sky130_fd_pr__res_high_po_0p69 0 18.0 {*}$size(preamp_load) viagb 100 viagt 100
     line preamp VSS m1 12.055
     line preamp VDD m2 22.9
@@ -406,11 +439,11 @@ proc preamp {} {
         rect m1 [expr {$x($k) - 0.295}] 23.3 [expr {$x($k) + 0.295}] 23.9
         rect m1 [expr {$x($k) - 0.295}] 12.1 [expr {$x($k) + 0.295}] 12.7
     }
-    via1 $x(1) 22.9
     via1 $x(2) 22.9
-    via1 $x(3) 21.6
+    via1 $x(3) 22.9
+    via1 $x(1) 21.6
     via1 $x(4) 21.6
-    wire m2 -5.5 21.6 $x(3) 21.6
+    wire m2 -5.5 21.6 $x(1) 21.6
     wire m2 $x(4) 21.6 5.5 21.6
     via2 -5.5 21.6
     via2 5.5 21.6
@@ -424,8 +457,8 @@ proc preamp {} {
     # coupling capacitors side by side, bottom plates on the drains
     device ccn sky130_fd_pr__cap_mim_m3_1 -5.05 28.5 {*}$size(preamp_cap)
     device ccp sky130_fd_pr__cap_mim_m3_1 5.05 28.5 {*}$size(preamp_cap)
-    wire m3 -5.5 9.55 -5.5 25.0
-    wire m3 5.5 8.85 5.5 25.0
+    wire m3 -5.5 $low -5.5 25.0
+    wire m3 5.5 $low 5.5 25.0
     rect m4 -7.65 31.5 -7.35 33.85
     rect m4 7.35 31.5 7.65 33.85
     via3 -7.5 33.7
@@ -464,42 +497,9 @@ proc latch {} {
     tap m0 1 3.5
     via2 0 3.5
 
-    # input pair in common centroid: dummy, M1, M2, M2, M1, dummy
-    set units {dummy a b b a dummy}
-    for {set k 0} {$k < 6} {incr k} {
-        set name in$k
-        mos $name n [expr {($k - 2.5) * 1.73}] 7.3 $size(latch_pair)
-        set role [lindex $units $k]
-        if {$role eq "dummy"} {
-            dummy $name
-            continue
-        }
-        set joiner($k) [gate $name]
-        tap $name 1 6.75
-        if {$role eq "a"} {
-            tap $name 0 7.85
-            via1 $joiner($k) [gate_y $name top]
-        } else {
-            tap $name 0 7.3
-            via1 $joiner($k) [gate_y $name bottom]
-        }
-    }
+    # input pair
+    set low [pair in 7.3 2.18 $size(latch_pair) 4.0 3.5]
     line latch VSS m1 [ring_y in0]
-    set inp [gate_y in1 top]
-    set inn [gate_y in1 bottom]
-    wire m2 -7.5 $inp $joiner(4) $inp
-    wire m2 $joiner(2) $inn 7.5 $inn
-    wire m2 -4.0 7.85 [strip in4 0] 7.85
-    wire m2 [expr {-[strip in4 0]}] 7.3 4.0 7.3
-    wire m2 [strip in1 1] 6.75 [strip in4 1] 6.75
-    via2 -7.5 $inp
-    via2 7.5 $inn
-    via2 -4.0 7.85
-    via2 4.0 7.3
-    via2 0 6.75
-    wire m3 0 3.5 0 6.75
-    wire m3 -7.5 0 -7.5 $inp
-    wire m3 7.5 0 7.5 $inn
 
     # cross-coupled nfets interdigitated, M3 M4 M3 M4
     for {set k 0} {$k < 4} {incr k} {
@@ -577,8 +577,8 @@ proc latch {} {
         wire m2 $x $turn $column $turn
         via2 $column $turn
     }
-    wire m3 -4.0 7.3 -4.0 18.7
-    wire m3 4.0 7.3 4.0 18.7
+    wire m3 -4.0 $low -4.0 18.7
+    wire m3 4.0 $low 4.0 18.7
     wire m3 -4.8 $on_low -4.8 26.17
     wire m3 4.8 $on_low 4.8 26.17
     rect nwell -3.8 14.2 3.8 22.2
@@ -682,8 +682,9 @@ proc drop {layer x y} {
 # latch. Supplies, bias and phases rise on metal3 trunks at both sides.
 
 array set trunk {
-    VSS  -11.1  VAZ  -11.9  VBN  -12.7  P1  -13.5  P1B -14.3
-    VDD   11.1  P1E   11.9  P1EB  12.7  P2   13.5  P2B  14.3  PL  15.1
+    VSS  {-11.1 11.1}  VDD {-11.9 11.9}
+    VAZ  -12.7  VBN  -13.5  P1  -14.3  P1B -15.1
+    P1E   12.7  P1EB  13.5  P2   14.3  P2B  15.1  PL  15.9
 }
 set stack {
     xsampler sampler   0.0 {}
@@ -711,12 +712,16 @@ foreach {instance cell y0 orientation} $stack {
     select clear
     foreach entry $lines($cell) {
         lassign $entry net layer y
-        drop $layer $trunk($net) [expr {$y0 + $y}]
+        foreach x $trunk($net) {
+            drop $layer $x [expr {$y0 + $y}]
+        }
     }
 }
-foreach {net x} [array get trunk] {
-    wire m3 $x 0 $x $height
-    pin $net m3 $x 0.3
+foreach {net xs} [array get trunk] {
+    foreach x $xs {
+        wire m3 $x 0 $x $height
+    }
+    pin $net m3 [lindex $xs 0] 0.3
 }
 
 # ports entering and leaving on their own columns
