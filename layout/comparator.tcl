@@ -111,6 +111,14 @@ proc strip {name j} {
     return [expr {$x + ($j - $nf / 2.0) * [pitch $l $nf]}]
 }
 
+# strip j of a one-finger device as drawn on the left, for a mirrored copy too
+proc side {name j} {
+    if {[info exists ::mirrored($name)]} {
+        set j [expr {1 - $j}]
+    }
+    return [strip $name $j]
+}
+
 proc pitch {l nf} {
     if {$nf > 1 && $l < 0.19} {return 0.48}
     return [expr {$l + 0.29}]
@@ -209,7 +217,7 @@ proc line {cell net layer y} {
 # need more room than shared ring sides leave, so each unit keeps its own
 # ring, 0.28 um from the next.
 
-proc pair {prefix y pitch spec drain tail_y} {
+proc pair {cell prefix y pitch spec drain tail_y} {
     set units  {dummy a b b a dummy}
     set offset 0.6
     for {set k 0} {$k < 6} {incr k} {
@@ -254,12 +262,67 @@ proc pair {prefix y pitch spec drain tail_y} {
     set span [expr {3 * $pitch}]
     wire m1 -$span [ring_y ${prefix}0 top] $span [ring_y ${prefix}0 top]
 
+    # Grounded metal2 shields 0.78 um beyond both gate rows, because the
+    # upper row faced the next row's wiring and the lower one the tail. Each
+    # lands on its side of the tap rings.
+    foreach y_shield [list [expr {$top + 0.78}] [expr {$bottom - 0.78}]] {
+        wire m2 -7.8 $y_shield 7.8 $y_shield
+        via1 [expr {0.3 - $span}] $y_shield
+        via1 [expr {$span - 0.3}] $y_shield
+    }
+
     # columns through both gate rows
     set reach [expr {$top + 0.4}]
     wire m3 -7.5 0 -7.5 $top
     wire m3 7.5 0 7.5 $top
     wire m3 0 $tail_y 0 $reach
     return [expr {$bottom - 0.4}]
+}
+
+# ==============================================================================
+# Cross-coupled pairs
+# ==============================================================================
+# Four units A B A B, each in its own tap ring 0.28 um from the next. A has its
+# drain on ON, its gate on OP and its gate strap on the right; B is A turned
+# half a turn about the row's centre, with ON and OP exchanged. ON joins the
+# drains 0.7 um above the centre line and the gates on the lower row, OP the
+# drains 0.7 um below it and the gates on the upper row. The ON and OP columns
+# are at x = -4.8 and 4.8. Returns the source strips' x, A and B in turn.
+
+proc cross {prefix type y spec} {
+    set pitch  2.18
+    set offset 0.7
+    set sources {}
+    for {set k 0} {$k < 4} {incr k} {
+        set name $prefix$k
+        mos $name $type [expr {($k - 1.5) * $pitch}] $y $spec both
+        set a [expr {$k % 2 == 0}]
+        set joiner($k) [gate $name [expr {$a ? "right" : "left"}]]
+        set drain_x($k) [strip $name [expr {$a ? 0 : 1}]]
+        lappend sources [strip $name [expr {$a ? 1 : 0}]]
+        if {$a} {
+            via1 $drain_x($k) [expr {$y + $offset}]
+            via1 $joiner($k) [gate_y $name top]
+        } else {
+            via1 $drain_x($k) [expr {$y - $offset}]
+            via1 $joiner($k) [gate_y $name bottom]
+        }
+    }
+    set span [expr {2 * $pitch}]
+    wire m1 -$span [ring_y ${prefix}0 top] $span [ring_y ${prefix}0 top]
+
+    set top    [gate_y ${prefix}0 top]
+    set bottom [gate_y ${prefix}0 bottom]
+    set upper  [expr {$y + $offset}]
+    set lower  [expr {$y - $offset}]
+    wire m2 -4.8 $upper $drain_x(2) $upper
+    wire m2 $drain_x(1) $lower 4.8 $lower
+    wire m2 $joiner(0) $top 4.8 $top
+    wire m2 -4.8 $bottom $joiner(3) $bottom
+    foreach {x y} [list -4.8 $upper 4.8 $lower 4.8 $top -4.8 $bottom] {
+        via2 $x $y
+    }
+    return $sources
 }
 
 # ==============================================================================
@@ -424,7 +487,7 @@ proc preamp {} {
     via2 0 3.625
 
     # input pair, M1 as A and M2 as B
-    set low [pair xp 8.5 2.03 $size(preamp_pair) 5.5 3.625]
+    set low [pair preamp xp 8.5 2.03 $size(preamp_pair) 5.5 3.625]
     line preamp VSS m1 [ring_y xp0]
 
     # loads interleaved between dummies, Rl1b Rl2a Rl1a Rl2b, so that the
@@ -468,6 +531,21 @@ proc preamp {} {
 
     # auto-zero gates onto the output columns
     autozero preamp 35.0 39.2 $size(preamp_az_n) $size(preamp_az_p) P1 P1B
+
+    # Each capacitor's bottom plate has a metal4 strip on its right, which
+    # faced the other capacitor's top plate. Grounded metal4 strips at x = 0
+    # and 10.1 either side give both capacitors the same surroundings.
+    # Their vias keep 1.34 um of metal3 clearance to the capacitors.
+    set vss_y [ring_y azln]
+    rect m4 -0.15 24.8 0.15 [expr {$vss_y + 0.165}]
+    via3 0 $vss_y
+    drop m1 0 $vss_y
+    rect m3 -0.21 [expr {$vss_y - 0.16}] 0.21 [expr {$vss_y + 0.45}]
+    foreach {shield trunk} {-10.1 -11.1 10.1 11.1} {
+        rect m4 [expr {$shield - 0.15}] 23.0 [expr {$shield + 0.15}] 32.2
+        via3 $shield 23.2
+        wire m3 $shield 23.2 $trunk 23.2
+    }
 }
 
 # ==============================================================================
@@ -486,76 +564,46 @@ proc latch {} {
     mos m0 n 0 3.0 $size(latch_tail)
     line latch PL m2 0.4
     line latch VSS m1 [ring_y m0]
-    set tail_gate [gate m0]
-    via1 $tail_gate [gate_y m0 bottom]
-    wire m2 $tail_gate 0.4 $tail_gate [gate_y m0 bottom]
+    foreach side {left right} {
+        set tail_gate [gate m0 $side]
+        via1 $tail_gate [gate_y m0 bottom]
+        wire m2 $tail_gate 0.4 $tail_gate [gate_y m0 bottom]
+    }
     tap m0 0 2.5
     tap m0 2 2.5
-    wire m2 -1.6 2.5 [strip m0 2] 2.5
-    wire m2 -1.6 [ring_y m0] -1.6 2.5
-    via1 -1.6 [ring_y m0]
+    wire m2 -1.6 2.5 1.6 2.5
+    foreach x {-1.6 1.6} {
+        wire m2 $x [ring_y m0] $x 2.5
+        via1 $x [ring_y m0]
+    }
     tap m0 1 3.5
     via2 0 3.5
 
     # input pair
-    set low [pair in 7.3 2.18 $size(latch_pair) 4.0 3.5]
+    set low [pair latch in 7.3 2.18 $size(latch_pair) 4.0 3.5]
     line latch VSS m1 [ring_y in0]
 
-    # cross-coupled nfets interdigitated, M3 M4 M3 M4
-    for {set k 0} {$k < 4} {incr k} {
-        set name cn$k
-        mos $name n [expr {($k - 1.5) * 1.73}] 11.7 $size(latch_cross_n) both
-        set joiner($k) [gate $name]
-        if {$k % 2 == 0} {
-            tap $name 0 12.4
-            tap $name 1 11.47
-            via1 $joiner($k) [gate_y $name top]
-        } else {
-            tap $name 0 11.93
-            tap $name 1 11.0
-            via1 $joiner($k) [gate_y $name bottom]
-        }
-    }
+    # cross-coupled nfets M3 M4 M3 M4, sources X and Y
+    set sources [cross cn n 11.7 $size(latch_cross_n)]
     line latch VSS m1 [ring_y cn0]
-    wire m1 -5.0 [ring_y cn0 top] 5.0 [ring_y cn0 top]
-    set top    [gate_y cn0 top]
-    set bottom [gate_y cn0 bottom]
-    set on_low $bottom
-    wire m2 -4.8 12.4 [strip cn2 1] 12.4
-    wire m2 [strip cn1 0] 11.93 4.8 11.93
-    wire m2 -4.0 11.47 [strip cn2 1] 11.47
-    wire m2 [expr {-[strip cn2 1]}] 11.0 4.0 11.0
-    wire m2 [expr {-$joiner(3)}] $top 4.8 $top
-    wire m2 -4.8 $bottom $joiner(3) $bottom
-    foreach {x y} [list -4.8 12.4 4.8 11.93 -4.0 11.47 4.0 11.0 4.8 $top -4.8 $bottom] {
-        via2 $x $y
+    set on_low [gate_y cn0 bottom]
+    set upper [expr {11.7 + 0.233}]
+    set lower [expr {11.7 - 0.233}]
+    foreach {x_a x_b} $sources {
+        via1 $x_a $upper
+        via1 $x_b $lower
     }
+    wire m2 -4.0 $upper [lindex $sources 2] $upper
+    wire m2 [lindex $sources 1] $lower 4.0 $lower
+    via2 -4.0 $upper
+    via2 4.0 $lower
 
-    # cross-coupled pfets interdigitated, M5 M6 M5 M6, sources on VDD
-    for {set k 0} {$k < 4} {incr k} {
-        set name cp$k
-        mos $name p [expr {($k - 1.5) * 1.73}] 16.3 $size(latch_cross_p) both
-        set joiner($k) [gate $name]
-        tap $name 1 15.5
-        if {$k % 2 == 0} {
-            tap $name 0 16.8
-            via1 $joiner($k) [gate_y $name top]
-        } else {
-            tap $name 0 16.3
-            via1 $joiner($k) [gate_y $name bottom]
-        }
-    }
+    # cross-coupled pfets M5 M6 M5 M6, sources on VDD
+    set sources [cross cp p 16.3 $size(latch_cross_p)]
     line latch VDD m1 [ring_y cp0]
-    wire m1 -5.0 [ring_y cp0 top] 5.0 [ring_y cp0 top]
-    line latch VDD m2 15.5
-    set top    [gate_y cp0 top]
-    set bottom [gate_y cp0 bottom]
-    wire m2 -4.8 16.8 [strip cp2 1] 16.8
-    wire m2 [strip cp1 0] 16.3 4.8 16.3
-    wire m2 [expr {-$joiner(3)}] $top 4.8 $top
-    wire m2 -4.8 $bottom $joiner(3) $bottom
-    foreach {x y} [list -4.8 16.8 4.8 16.3 4.8 $top -4.8 $bottom] {
-        via2 $x $y
+    line latch VDD m2 16.3
+    foreach x $sources {
+        via1 $x 16.3
     }
 
     # reset pfets, two fingers each around a shared VDD strip
@@ -584,7 +632,8 @@ proc latch {} {
     rect nwell -3.8 14.2 3.8 22.2
 
     # inverters and NOR SR stage: nfets below, pfets above a channel whose
-    # metal3 tracks run across metal2 stubs from the devices
+    # metal3 tracks run across metal2 stubs from the devices. The right half
+    # mirrors the left, so its strips are taken from the other side.
     set nfets {inv_n nor_n nor_n nor_n nor_n inv_n}
     set pfets {inv_p nor_p nor_p nor_p nor_p inv_p}
     line latch VSS m1 23.1
@@ -595,21 +644,25 @@ proc latch {} {
         mos sn$k n $x [expr {23.1 + $w / 2.0 + 0.785}] $size(latch_[lindex $nfets $k])
         set w [dict get $size(latch_[lindex $pfets $k]) w]
         mos sp$k p $x [expr {33.0 - $w / 2.0 - 0.83}] $size(latch_[lindex $pfets $k]) top
-        set ngate($k) [gate sn$k right]
-        set pgate($k) [gate sp$k left]
+        if {$k >= 3} {
+            set ::mirrored(sn$k) 1
+            set ::mirrored(sp$k) 1
+        }
+        set ngate($k) [gate sn$k [expr {$k < 3 ? "right" : "left"}]]
+        set pgate($k) [gate sp$k [expr {$k < 3 ? "left" : "right"}]]
         lassign $::mos(sn$k) type x_n y_n
         lassign $::mos(sp$k) type x_p y_p
         via1 $ngate($k) [gate_y sn$k top]
         via1 $pgate($k) [gate_y sp$k bottom]
         tap sn$k 0 $y_n
         tap sn$k 1 $y_n
-        stub [strip sn$k 1] 23.1 $y_n
-        via1 [strip sn$k 1] 23.1
+        stub [side sn$k 1] 23.1 $y_n
+        via1 [side sn$k 1] 23.1
         tap sp$k 0 $y_p
         tap sp$k 1 $y_p
         if {$k != 2 && $k != 3} {
-            stub [strip sp$k 0] $y_p 33.0
-            via1 [strip sp$k 0] 33.0
+            stub [side sp$k 0] $y_p 33.0
+            via1 [side sp$k 0] 33.0
         }
     }
 
@@ -633,12 +686,12 @@ proc latch {} {
                 pgate  {set x $pgate($index); stub $x $y [gate_y sp$index bottom]}
                 n* {
                     set k [string index $kind 1]
-                    set x [strip sn$k $index]
+                    set x [side sn$k $index]
                     stub $x [lindex $::mos(sn$k) 2] $y
                 }
                 p* {
                     set k [string index $kind 1]
-                    set x [strip sp$k $index]
+                    set x [side sp$k $index]
                     stub $x $y [lindex $::mos(sp$k) 2]
                 }
             }
@@ -651,12 +704,12 @@ proc latch {} {
     }
 
     # the drains of Ms8 and Ms6, and of Ms4 and Ms2, share one stub
-    stub [strip sp2 0] 28.8 [lindex $::mos(sp2) 2]
-    stub [strip sp3 0] 28.15 [lindex $::mos(sp3) 2]
+    stub [side sp2 0] 28.8 [lindex $::mos(sp2) 2]
+    stub [side sp3 0] 28.15 [lindex $::mos(sp3) 2]
 
     # outputs rise at the ends of their tracks
-    set q_exit  [strip sn4 0]
-    set qb_exit [strip sn1 0]
+    set q_exit  [side sn4 0]
+    set qb_exit [side sn1 0]
     wire m3 $q_exit 28.18 $q_exit 34.2
     wire m3 $qb_exit 28.83 $qb_exit 34.2
     rect nwell -6.6 29.075 6.6 33.265
@@ -729,8 +782,8 @@ foreach {net x} [list VINN [strip in_pfet_n 2] VRN [strip ref_pfet_n 0] \
                       VINP [strip in_pfet_p 6] VRP [strip ref_pfet_p 8]] {
     pin $net m3 $x 0.3
 }
-pin OUT  m3 [strip sn4 0] [expr {$height - 0.2}]
-pin OUTB m3 [strip sn1 0] [expr {$height - 0.2}]
+pin OUT  m3 [side sn4 0] [expr {$height - 0.2}]
+pin OUTB m3 [side sn1 0] [expr {$height - 0.2}]
 port makeall
 
 file mkdir build/layout
