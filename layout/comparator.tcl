@@ -311,6 +311,17 @@ proc cross {prefix type y spec} {
     set span [expr {2 * $pitch}]
     wire m1 -$span [ring_y ${prefix}0 top] $span [ring_y ${prefix}0 top]
 
+    # The nfet row sits on the input pair's grounded shield and ring, which
+    # ON's lower gate row faces and OP's upper one does not. A grounded
+    # metal2 strip 0.47 um above the upper row, on the ring, evens ON and OP
+    # to within 0.03 fF in the latch's own extraction.
+    if {$type eq "n"} {
+        set y_shield [expr {[gate_y ${prefix}0 top] + 0.47}]
+        wire m2 -7.8 $y_shield 7.8 $y_shield
+        via1 [expr {0.3 - $span}] $y_shield
+        via1 [expr {$span - 0.3}] $y_shield
+    }
+
     set top    [gate_y ${prefix}0 top]
     set bottom [gate_y ${prefix}0 bottom]
     set upper  [expr {$y + $offset}]
