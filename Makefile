@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all kit netlists layout ramp crossings test clean
+.PHONY: all kit netlists layout layout-plot ramp crossings test clean
 
 all: netlists build/netlist/comparator.spice
 
@@ -61,6 +61,13 @@ build/layout/comparator.gds: layout/comparator.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
 	@if grep -n "Error parsing" $(@D)/magic.log; then rm -f $@; exit 1; fi
 	@[ -s $@ ] || { echo "make: magic wrote no $@, see $(@D)/magic.log" >&2; exit 1; }
+
+# The plot needs a Python with the klayout module, which PYTHON_EXE names.
+
+PYTHON_EXE ?= python3
+
+layout-plot: build/layout/comparator.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/comparator_layout.png --turn
 
 # ------------------------------------------------------------------------------
 # Typical ramp and CI

@@ -41,3 +41,23 @@ With 20/0.15 pfet and 5/0.15 nfet reference gates, the trip points of comparator
 | 60/30 | 12.3 mV | 2.4 mV |
 
 The gates are now 60/15 (3.6 kOhm worst over 0.8 to 1.0 V at ss_cold), which removes the error at 0.95 V. The error at 0.85 V does not follow the gate width, so the reference gates are not its cause. A scratch deck of the same bench with the plates, taps and pins saved at 0.85 V showed the P2 edge pulling tap 1 from 0.83 to 0.62 V and the taps recovering with a time constant near 1 ns, but a ladder of half and of a quarter the resistance (11.46 and 22.92 um segments, scratch copies) left the error at 10.7 and 8.8 mV, so the taps are not its main cause either. At the sampling instant the pins were 6.6 mV inside the source differentially (3.8 mV at 0.9 V and 1.9 mV at 0.95 V). Each pin recharges seven input capacitors and their plate parasitics through the shared 1 kOhm and the input gates, with a time constant near 0.9 ns at ss_cold, and the residue after the track phase grows as the input gates weaken at low common mode. Input nfets of 20/0.15 and 30/0.15 in place of 10/0.15 (scratch copies) made the error worse at both ends (11.8 and 14.6 mV at 0.85 V, 8.8 and 13.5 mV at 0.95 V), because they add plate capacitance, so they were not kept. The residue is a gain loss through the source impedance, which the pin disturbance row and the source-referred transitions describe. The project's row outer_trip_common_mode bounds the error at 15 mV, which is the 25 mV of the transitions row less three sigma of a 3 mV offset and 1 mV of ladder mismatch.
+
+## 7. Systematic offset of the drawn comparator
+
+The first drawn comparator missed the lone_decisions row at ss_cold with 3 wrong decisions, while the schematic decided every conversion right. The extracted netlist showed clock lines coupling more to one half than the other. The stage-1 auto-zero gates had their gate straps on the same side in both halves, so P1E ran beside GN's drain strip and beside VAZ on the GP side (0.55 against 0.32 fF). The same held for P1 onto A1P and A2P. The input pairs joined INP on one gate row and INN on the other with wires of different length, the latch's ON and OP saw different loads from the SR stage (19.0 against 17.7 fF), and each coupling capacitor's bottom-plate strip faced the other capacitor's top plate.
+
+The layout is now drawn so that each half is the image of the other. The auto-zero and tail straps are mirrored and a supply trunk of each kind runs on both sides. The input pairs and the cross-coupled pairs are wired as half-turn images, with each unit in its own tap ring. The load resistors, the SR stage and the capacitor surroundings are mirrored, with grounded metal2 and metal4 strips where one side faced different wiring. One of these strips, above the latch's nfet row, is placed to even ON and OP (19.18 against 19.17 fF).
+
+The offset in the table is the constant differential source voltage at which the last two of the eight decisions turn from 0 to 1. It was found by bisection over 8 mV either side of zero in eight steps, in a copy of the run deck of `signoff sim signoff/comparator.toml comparator --corner CORNER` (its run.sp and cells.spice) with the vinp and vinn pulses replaced by constant sources at vcm plus and minus half the step. These copies were scratch decks and are not kept. The schematic in the same decks alternates 1 and 0 at zero input at all three corners.
+
+| Corner | First drawn layout | Mirrored layout |
+|---|---|---|
+| tt | -1.56 mV | -0.38 mV |
+| ss_cold | -2.28 mV | -0.22 mV |
+| ff_cold | +0.19 mV | -0.56 mV |
+
+The small figure of the first layout at ff_cold came from opposite contributions cancelling, which the other corners do not share. Averaging the remaining mirrored pairs of capacitances in the ff_cold netlist moves the offset by about 0.3 mV each for the latch and for the rest of the comparator, so no single coupling now dominates.
+
+## 8. N-well capacitance of the own-well gates
+
+The n-wells of the input and reference gates' pfets appear in the extracted comparator as capacitance from the driven net to VSS. Each input gate's well is 39.6 um2 (4.75 fF at Magic's 120 aF/um2) and VINP and VINN each have 6.25 fF to VSS, and each reference gate's well is 53.4 um2 (6.41 fF) within 8.67 fF from VRP and from VRN to VSS.
