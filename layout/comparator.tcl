@@ -743,7 +743,9 @@ proc drop {layer x y} {
 # ==============================================================================
 # The leaves are stacked on one axis, the second preamplifier mirrored, so that
 # every differential pair of columns runs straight from the sampler to the
-# latch. Supplies, bias and phases rise on metal3 trunks at both sides.
+# latch. Supplies, bias and phases rise on metal3 trunks at both sides. VSS
+# and VDD run innermost on both sides, so that each column of a pair sees the
+# same trunks and the phases stay 5 um away behind them.
 
 array set trunk {
     VSS  {-11.1 11.1}  VDD {-11.9 11.9}
