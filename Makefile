@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all kit netlists layout extract ramp crossings offset-compare test clean
+.PHONY: all kit netlists layout layout-plot extract ramp crossings offset-compare test clean
 
 all: netlists build/netlist/comparator.spice
 
@@ -71,6 +71,13 @@ build/extracted/comparator_merged.spice: build/layout/comparator.gds build/netli
                                          layout/merge_fingers.py
 	signoff extract signoff/comparator.toml comparator
 	$(PYTHON) layout/merge_fingers.py build/extracted/comparator.spice $@
+
+# The plot needs a Python with the klayout module, which PYTHON_EXE names.
+
+PYTHON_EXE ?= python3
+
+layout-plot: build/layout/comparator.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/comparator_layout.png --turn
 
 # ------------------------------------------------------------------------------
 # Typical ramp and CI

@@ -111,6 +111,14 @@ proc strip {name j} {
     return [expr {$x + ($j - $nf / 2.0) * [pitch $l $nf]}]
 }
 
+# strip j of a one-finger device as drawn on the left, for a mirrored copy too
+proc side {name j} {
+    if {[info exists ::mirrored($name)]} {
+        set j [expr {1 - $j}]
+    }
+    return [strip $name $j]
+}
+
 proc pitch {l nf} {
     if {$nf > 1 && $l < 0.19} {return 0.48}
     return [expr {$l + 0.29}]
@@ -174,7 +182,7 @@ proc tap {name j y} {
 proc dummy {name} {
     lassign $::mos($name) type x y w l nf
     rect m1 [expr {[strip $name 0] - 0.115}] [ring_y $name] \
-            [expr {[strip $name $nf] + 0.50}] [expr {[gate_y $name top] + 0.115}]
+            [expr {[strip $name $nf] + 0.115}] [expr {[gate_y $name top] + 0.115}]
 }
 
 # ------------------------------------------------------------------------------
@@ -183,7 +191,7 @@ proc dummy {name} {
 # Supplies, bias and phases cross every leaf as horizontal lines out to the
 # trunks at the comparator's sides. Each leaf records them here for the top.
 
-set edge 15.5
+set edge 16.3
 
 proc line {cell net layer y} {
     global edge
@@ -193,6 +201,139 @@ proc line {cell net layer y} {
         rect m2 -$edge [expr {$y - 0.13}] $edge [expr {$y + 0.13}]
     }
     lappend ::lines($cell) [list $net $layer $y]
+}
+
+# ==============================================================================
+# Input pairs
+# ==============================================================================
+# Common centroid, dummy A B B A dummy, one finger a unit in its own tap ring.
+# The right half is wired as the mirror of the left. In every unit the gate
+# strap runs beside the drain, on the inner side for A and the outer side for
+# B, so the straps of A and B face each other and each source faces a source
+# or a dummy. A joins its gates on the upper row and its drains above the
+# centre line, B on the lower row and below it. The gate columns rise at
+# x = -7.5 (A) and 7.5 (B), the drain columns at -drain and drain, and every
+# column and wire is drawn to the same reach on both sides. The facing straps
+# need more room than shared ring sides leave, so each unit keeps its own
+# ring, 0.28 um from the next.
+
+proc pair {cell prefix y pitch spec drain tail_y} {
+    set units  {dummy a b b a dummy}
+    set offset 0.6
+    for {set k 0} {$k < 6} {incr k} {
+        set name $prefix$k
+        mos $name n [expr {($k - 2.5) * $pitch}] $y $spec both
+        set role [lindex $units $k]
+        if {$role eq "dummy"} {
+            dummy $name
+            continue
+        }
+        set right [expr {($k < 3) == ($role eq "a")}]
+        set joiner($k) [gate $name [expr {$right ? "right" : "left"}]]
+        set drain_x($k) [strip $name $right]
+        set source_x($k) [strip $name [expr {1 - $right}]]
+        via1 $source_x($k) $y
+        if {$role eq "a"} {
+            via1 $drain_x($k) [expr {$y + $offset}]
+            via1 $joiner($k) [gate_y $name top]
+        } else {
+            via1 $drain_x($k) [expr {$y - $offset}]
+            via1 $joiner($k) [gate_y $name bottom]
+        }
+    }
+    set top    [gate_y ${prefix}1 top]
+    set bottom [gate_y ${prefix}1 bottom]
+    set upper  [expr {$y + $offset}]
+    set lower  [expr {$y - $offset}]
+
+    # gates, drains and tail
+    wire m2 -7.5 $top $joiner(4) $top
+    wire m2 [expr {-$joiner(4)}] $bottom 7.5 $bottom
+    wire m2 -$drain $upper $drain_x(4) $upper
+    wire m2 [expr {-$drain_x(4)}] $lower $drain $lower
+    wire m2 $source_x(1) $y $source_x(4) $y
+    via2 -7.5 $top
+    via2 7.5 $bottom
+    via2 -$drain $upper
+    via2 $drain $lower
+    via2 0 $y
+
+    # the units' upper ring sides joined, as the lower ones are by a line
+    set span [expr {3 * $pitch}]
+    wire m1 -$span [ring_y ${prefix}0 top] $span [ring_y ${prefix}0 top]
+
+    # Grounded metal2 shields 0.78 um beyond both gate rows, because the
+    # upper row faced the next row's wiring and the lower one the tail. Each
+    # lands on its side of the tap rings.
+    foreach y_shield [list [expr {$top + 0.78}] [expr {$bottom - 0.78}]] {
+        wire m2 -7.8 $y_shield 7.8 $y_shield
+        via1 [expr {0.3 - $span}] $y_shield
+        via1 [expr {$span - 0.3}] $y_shield
+    }
+
+    # columns through both gate rows
+    set reach [expr {$top + 0.4}]
+    wire m3 -7.5 0 -7.5 $top
+    wire m3 7.5 0 7.5 $top
+    wire m3 0 $tail_y 0 $reach
+    return [expr {$bottom - 0.4}]
+}
+
+# ==============================================================================
+# Cross-coupled pairs
+# ==============================================================================
+# Four units A B A B, each in its own tap ring 0.28 um from the next. A has its
+# drain on ON, its gate on OP and its gate strap on the right; B is A turned
+# half a turn about the row's centre, with ON and OP exchanged. ON joins the
+# drains 0.7 um above the centre line and the gates on the lower row, OP the
+# drains 0.7 um below it and the gates on the upper row. The ON and OP columns
+# are at x = -4.8 and 4.8. Returns the source strips' x, A and B in turn.
+
+proc cross {prefix type y spec} {
+    set pitch  2.18
+    set offset 0.7
+    set sources {}
+    for {set k 0} {$k < 4} {incr k} {
+        set name $prefix$k
+        mos $name $type [expr {($k - 1.5) * $pitch}] $y $spec both
+        set a [expr {$k % 2 == 0}]
+        set joiner($k) [gate $name [expr {$a ? "right" : "left"}]]
+        set drain_x($k) [strip $name [expr {$a ? 0 : 1}]]
+        lappend sources [strip $name [expr {$a ? 1 : 0}]]
+        if {$a} {
+            via1 $drain_x($k) [expr {$y + $offset}]
+            via1 $joiner($k) [gate_y $name top]
+        } else {
+            via1 $drain_x($k) [expr {$y - $offset}]
+            via1 $joiner($k) [gate_y $name bottom]
+        }
+    }
+    set span [expr {2 * $pitch}]
+    wire m1 -$span [ring_y ${prefix}0 top] $span [ring_y ${prefix}0 top]
+
+    # The nfet row sits on the input pair's grounded shield and ring, which
+    # ON's lower gate row faces and OP's upper one does not. A grounded
+    # metal2 strip 0.47 um above the upper row, on the ring, evens ON and OP
+    # to within 0.03 fF in the latch's own extraction.
+    if {$type eq "n"} {
+        set y_shield [expr {[gate_y ${prefix}0 top] + 0.47}]
+        wire m2 -7.8 $y_shield 7.8 $y_shield
+        via1 [expr {0.3 - $span}] $y_shield
+        via1 [expr {$span - 0.3}] $y_shield
+    }
+
+    set top    [gate_y ${prefix}0 top]
+    set bottom [gate_y ${prefix}0 bottom]
+    set upper  [expr {$y + $offset}]
+    set lower  [expr {$y - $offset}]
+    wire m2 -4.8 $upper $drain_x(2) $upper
+    wire m2 $drain_x(1) $lower 4.8 $lower
+    wire m2 $joiner(0) $top 4.8 $top
+    wire m2 -4.8 $bottom $joiner(3) $bottom
+    foreach {x y} [list -4.8 $upper 4.8 $lower 4.8 $top -4.8 $bottom] {
+        via2 $x $y
+    }
+    return $sources
 }
 
 # ==============================================================================
@@ -208,8 +349,8 @@ proc autozero {cell yn yp nsize psize phase phaseb} {
     line $cell VSS m1 [ring_y azln]
     set phase_y [expr {$yn + 1.6}]
     line $cell $phase m2 $phase_y
-    foreach name {azln azrn} {
-        set joiner [gate $name]
+    foreach {name side} {azln left azrn right} {
+        set joiner [gate $name $side]
         via1 $joiner [gate_y $name top]
         wire m2 $joiner [gate_y $name top] $joiner $phase_y
         tap $name 0 $yn
@@ -232,8 +373,8 @@ proc autozero {cell yn yp nsize psize phase phaseb} {
     line $cell VDD m1 [ring_y azlp]
     line $cell $phaseb m2 $phaseb_y
     line $cell VAZ m2 $vaz_y
-    foreach name {azlp azrp} {
-        set joiner [gate $name]
+    foreach {name side} {azlp left azrp right} {
+        set joiner [gate $name $side]
         via1 $joiner [gate_y $name top]
         wire m2 $joiner [gate_y $name top] $joiner $phaseb_y
         tap $name 0 $low
@@ -356,46 +497,12 @@ proc preamp {} {
     wire m2 [strip mt 1] 3.625 [strip mt 5] 3.625
     via2 0 3.625
 
-    # input pair in common centroid: dummy, M1, M2, M2, M1, dummy
-    set units {dummy m1 m2 m2 m1 dummy}
-    set pair {}
-    for {set k 0} {$k < 6} {incr k} {
-        set name xp$k
-        mos $name n [expr {($k - 2.5) * 1.58}] 8.5 $size(preamp_pair)
-        set role [lindex $units $k]
-        if {$role eq "dummy"} {
-            dummy $name
-            continue
-        }
-        set joiner [gate $name]
-        tap $name 1 7.75
-        if {$role eq "m1"} {
-            tap $name 0 9.55
-            via1 $joiner [gate_y $name top]
-        } else {
-            tap $name 0 8.85
-            via1 $joiner [gate_y $name bottom]
-        }
-        lappend pair $name $joiner
-    }
+    # input pair, M1 as A and M2 as B
+    set low [pair preamp xp 8.5 2.03 $size(preamp_pair) 5.5 3.625]
     line preamp VSS m1 [ring_y xp0]
-    set inp [gate_y xp1 top]
-    set inn [gate_y xp1 bottom]
-    wire m2 -7.5 $inp [lindex $pair 7] $inp
-    wire m2 [lindex $pair 3] $inn 7.5 $inn
-    wire m2 -5.5 9.55 [strip xp4 0] 9.55
-    wire m2 [strip xp2 0] 8.85 5.5 8.85
-    wire m2 [strip xp1 1] 7.75 [strip xp4 1] 7.75
-    via2 -7.5 $inp
-    via2 7.5 $inn
-    via2 -5.5 9.55
-    via2 5.5 8.85
-    via2 0 7.75
-    wire m3 0 3.625 0 7.75
-    wire m3 -7.5 0 -7.5 $inp
-    wire m3 7.5 0 7.5 $inn
 
-    # loads interleaved, Rl1a Rl2a Rl1b Rl2b between dummies
+    # loads interleaved between dummies, Rl1b Rl2a Rl1a Rl2b, so that the
+    # drains leave from the outer resistors as mirror images
     device rl sky130_fd_pr__res_high_po_0p69 0 18.0 {*}$size(preamp_load) viagb 100 viagt 100
     line preamp VSS m1 12.055
     line preamp VDD m2 22.9
@@ -406,11 +513,11 @@ proc preamp {} {
         rect m1 [expr {$x($k) - 0.295}] 23.3 [expr {$x($k) + 0.295}] 23.9
         rect m1 [expr {$x($k) - 0.295}] 12.1 [expr {$x($k) + 0.295}] 12.7
     }
-    via1 $x(1) 22.9
     via1 $x(2) 22.9
-    via1 $x(3) 21.6
+    via1 $x(3) 22.9
+    via1 $x(1) 21.6
     via1 $x(4) 21.6
-    wire m2 -5.5 21.6 $x(3) 21.6
+    wire m2 -5.5 21.6 $x(1) 21.6
     wire m2 $x(4) 21.6 5.5 21.6
     via2 -5.5 21.6
     via2 5.5 21.6
@@ -424,8 +531,8 @@ proc preamp {} {
     # coupling capacitors side by side, bottom plates on the drains
     device ccn sky130_fd_pr__cap_mim_m3_1 -5.05 28.5 {*}$size(preamp_cap)
     device ccp sky130_fd_pr__cap_mim_m3_1 5.05 28.5 {*}$size(preamp_cap)
-    wire m3 -5.5 9.55 -5.5 25.0
-    wire m3 5.5 8.85 5.5 25.0
+    wire m3 -5.5 $low -5.5 25.0
+    wire m3 5.5 $low 5.5 25.0
     rect m4 -7.65 31.5 -7.35 33.85
     rect m4 7.35 31.5 7.65 33.85
     via3 -7.5 33.7
@@ -435,6 +542,21 @@ proc preamp {} {
 
     # auto-zero gates onto the output columns
     autozero preamp 35.0 39.2 $size(preamp_az_n) $size(preamp_az_p) P1 P1B
+
+    # Each capacitor's bottom plate has a metal4 strip on its right, which
+    # faced the other capacitor's top plate. Grounded metal4 strips at x = 0
+    # and 10.1 either side give both capacitors the same surroundings.
+    # Their vias keep 1.34 um of metal3 clearance to the capacitors.
+    set vss_y [ring_y azln]
+    rect m4 -0.15 24.8 0.15 [expr {$vss_y + 0.165}]
+    via3 0 $vss_y
+    drop m1 0 $vss_y
+    rect m3 -0.21 [expr {$vss_y - 0.16}] 0.21 [expr {$vss_y + 0.45}]
+    foreach {shield trunk} {-10.1 -11.1 10.1 11.1} {
+        rect m4 [expr {$shield - 0.15}] 23.0 [expr {$shield + 0.15}] 32.2
+        via3 $shield 23.2
+        wire m3 $shield 23.2 $trunk 23.2
+    }
 }
 
 # ==============================================================================
@@ -453,109 +575,46 @@ proc latch {} {
     mos m0 n 0 3.0 $size(latch_tail)
     line latch PL m2 0.4
     line latch VSS m1 [ring_y m0]
-    set tail_gate [gate m0]
-    via1 $tail_gate [gate_y m0 bottom]
-    wire m2 $tail_gate 0.4 $tail_gate [gate_y m0 bottom]
+    foreach side {left right} {
+        set tail_gate [gate m0 $side]
+        via1 $tail_gate [gate_y m0 bottom]
+        wire m2 $tail_gate 0.4 $tail_gate [gate_y m0 bottom]
+    }
     tap m0 0 2.5
     tap m0 2 2.5
-    wire m2 -1.6 2.5 [strip m0 2] 2.5
-    wire m2 -1.6 [ring_y m0] -1.6 2.5
-    via1 -1.6 [ring_y m0]
+    wire m2 -1.6 2.5 1.6 2.5
+    foreach x {-1.6 1.6} {
+        wire m2 $x [ring_y m0] $x 2.5
+        via1 $x [ring_y m0]
+    }
     tap m0 1 3.5
     via2 0 3.5
 
-    # input pair in common centroid: dummy, M1, M2, M2, M1, dummy
-    set units {dummy a b b a dummy}
-    for {set k 0} {$k < 6} {incr k} {
-        set name in$k
-        mos $name n [expr {($k - 2.5) * 1.73}] 7.3 $size(latch_pair)
-        set role [lindex $units $k]
-        if {$role eq "dummy"} {
-            dummy $name
-            continue
-        }
-        set joiner($k) [gate $name]
-        tap $name 1 6.75
-        if {$role eq "a"} {
-            tap $name 0 7.85
-            via1 $joiner($k) [gate_y $name top]
-        } else {
-            tap $name 0 7.3
-            via1 $joiner($k) [gate_y $name bottom]
-        }
-    }
+    # input pair
+    set low [pair latch in 7.3 2.18 $size(latch_pair) 4.0 3.5]
     line latch VSS m1 [ring_y in0]
-    set inp [gate_y in1 top]
-    set inn [gate_y in1 bottom]
-    wire m2 -7.5 $inp $joiner(4) $inp
-    wire m2 $joiner(2) $inn 7.5 $inn
-    wire m2 -4.0 7.85 [strip in4 0] 7.85
-    wire m2 [expr {-[strip in4 0]}] 7.3 4.0 7.3
-    wire m2 [strip in1 1] 6.75 [strip in4 1] 6.75
-    via2 -7.5 $inp
-    via2 7.5 $inn
-    via2 -4.0 7.85
-    via2 4.0 7.3
-    via2 0 6.75
-    wire m3 0 3.5 0 6.75
-    wire m3 -7.5 0 -7.5 $inp
-    wire m3 7.5 0 7.5 $inn
 
-    # cross-coupled nfets interdigitated, M3 M4 M3 M4
-    for {set k 0} {$k < 4} {incr k} {
-        set name cn$k
-        mos $name n [expr {($k - 1.5) * 1.73}] 11.7 $size(latch_cross_n) both
-        set joiner($k) [gate $name]
-        if {$k % 2 == 0} {
-            tap $name 0 12.4
-            tap $name 1 11.47
-            via1 $joiner($k) [gate_y $name top]
-        } else {
-            tap $name 0 11.93
-            tap $name 1 11.0
-            via1 $joiner($k) [gate_y $name bottom]
-        }
-    }
+    # cross-coupled nfets M3 M4 M3 M4, sources X and Y
+    set sources [cross cn n 11.7 $size(latch_cross_n)]
     line latch VSS m1 [ring_y cn0]
-    wire m1 -5.0 [ring_y cn0 top] 5.0 [ring_y cn0 top]
-    set top    [gate_y cn0 top]
-    set bottom [gate_y cn0 bottom]
-    set on_low $bottom
-    wire m2 -4.8 12.4 [strip cn2 1] 12.4
-    wire m2 [strip cn1 0] 11.93 4.8 11.93
-    wire m2 -4.0 11.47 [strip cn2 1] 11.47
-    wire m2 [expr {-[strip cn2 1]}] 11.0 4.0 11.0
-    wire m2 [expr {-$joiner(3)}] $top 4.8 $top
-    wire m2 -4.8 $bottom $joiner(3) $bottom
-    foreach {x y} [list -4.8 12.4 4.8 11.93 -4.0 11.47 4.0 11.0 4.8 $top -4.8 $bottom] {
-        via2 $x $y
+    set on_low [gate_y cn0 bottom]
+    set upper [expr {11.7 + 0.233}]
+    set lower [expr {11.7 - 0.233}]
+    foreach {x_a x_b} $sources {
+        via1 $x_a $upper
+        via1 $x_b $lower
     }
+    wire m2 -4.0 $upper [lindex $sources 2] $upper
+    wire m2 [lindex $sources 1] $lower 4.0 $lower
+    via2 -4.0 $upper
+    via2 4.0 $lower
 
-    # cross-coupled pfets interdigitated, M5 M6 M5 M6, sources on VDD
-    for {set k 0} {$k < 4} {incr k} {
-        set name cp$k
-        mos $name p [expr {($k - 1.5) * 1.73}] 16.3 $size(latch_cross_p) both
-        set joiner($k) [gate $name]
-        tap $name 1 15.5
-        if {$k % 2 == 0} {
-            tap $name 0 16.8
-            via1 $joiner($k) [gate_y $name top]
-        } else {
-            tap $name 0 16.3
-            via1 $joiner($k) [gate_y $name bottom]
-        }
-    }
+    # cross-coupled pfets M5 M6 M5 M6, sources on VDD
+    set sources [cross cp p 16.3 $size(latch_cross_p)]
     line latch VDD m1 [ring_y cp0]
-    wire m1 -5.0 [ring_y cp0 top] 5.0 [ring_y cp0 top]
-    line latch VDD m2 15.5
-    set top    [gate_y cp0 top]
-    set bottom [gate_y cp0 bottom]
-    wire m2 -4.8 16.8 [strip cp2 1] 16.8
-    wire m2 [strip cp1 0] 16.3 4.8 16.3
-    wire m2 [expr {-$joiner(3)}] $top 4.8 $top
-    wire m2 -4.8 $bottom $joiner(3) $bottom
-    foreach {x y} [list -4.8 16.8 4.8 16.3 4.8 $top -4.8 $bottom] {
-        via2 $x $y
+    line latch VDD m2 16.3
+    foreach x $sources {
+        via1 $x 16.3
     }
 
     # reset pfets, two fingers each around a shared VDD strip
@@ -577,14 +636,15 @@ proc latch {} {
         wire m2 $x $turn $column $turn
         via2 $column $turn
     }
-    wire m3 -4.0 7.3 -4.0 18.7
-    wire m3 4.0 7.3 4.0 18.7
+    wire m3 -4.0 $low -4.0 18.7
+    wire m3 4.0 $low 4.0 18.7
     wire m3 -4.8 $on_low -4.8 26.17
     wire m3 4.8 $on_low 4.8 26.17
     rect nwell -3.8 14.2 3.8 22.2
 
     # inverters and NOR SR stage: nfets below, pfets above a channel whose
-    # metal3 tracks run across metal2 stubs from the devices
+    # metal3 tracks run across metal2 stubs from the devices. The right half
+    # mirrors the left, so its strips are taken from the other side.
     set nfets {inv_n nor_n nor_n nor_n nor_n inv_n}
     set pfets {inv_p nor_p nor_p nor_p nor_p inv_p}
     line latch VSS m1 23.1
@@ -595,21 +655,25 @@ proc latch {} {
         mos sn$k n $x [expr {23.1 + $w / 2.0 + 0.785}] $size(latch_[lindex $nfets $k])
         set w [dict get $size(latch_[lindex $pfets $k]) w]
         mos sp$k p $x [expr {33.0 - $w / 2.0 - 0.83}] $size(latch_[lindex $pfets $k]) top
-        set ngate($k) [gate sn$k right]
-        set pgate($k) [gate sp$k left]
+        if {$k >= 3} {
+            set ::mirrored(sn$k) 1
+            set ::mirrored(sp$k) 1
+        }
+        set ngate($k) [gate sn$k [expr {$k < 3 ? "right" : "left"}]]
+        set pgate($k) [gate sp$k [expr {$k < 3 ? "left" : "right"}]]
         lassign $::mos(sn$k) type x_n y_n
         lassign $::mos(sp$k) type x_p y_p
         via1 $ngate($k) [gate_y sn$k top]
         via1 $pgate($k) [gate_y sp$k bottom]
         tap sn$k 0 $y_n
         tap sn$k 1 $y_n
-        stub [strip sn$k 1] 23.1 $y_n
-        via1 [strip sn$k 1] 23.1
+        stub [side sn$k 1] 23.1 $y_n
+        via1 [side sn$k 1] 23.1
         tap sp$k 0 $y_p
         tap sp$k 1 $y_p
         if {$k != 2 && $k != 3} {
-            stub [strip sp$k 0] $y_p 33.0
-            via1 [strip sp$k 0] 33.0
+            stub [side sp$k 0] $y_p 33.0
+            via1 [side sp$k 0] 33.0
         }
     }
 
@@ -633,12 +697,12 @@ proc latch {} {
                 pgate  {set x $pgate($index); stub $x $y [gate_y sp$index bottom]}
                 n* {
                     set k [string index $kind 1]
-                    set x [strip sn$k $index]
+                    set x [side sn$k $index]
                     stub $x [lindex $::mos(sn$k) 2] $y
                 }
                 p* {
                     set k [string index $kind 1]
-                    set x [strip sp$k $index]
+                    set x [side sp$k $index]
                     stub $x $y [lindex $::mos(sp$k) 2]
                 }
             }
@@ -651,12 +715,12 @@ proc latch {} {
     }
 
     # the drains of Ms8 and Ms6, and of Ms4 and Ms2, share one stub
-    stub [strip sp2 0] 28.8 [lindex $::mos(sp2) 2]
-    stub [strip sp3 0] 28.15 [lindex $::mos(sp3) 2]
+    stub [side sp2 0] 28.8 [lindex $::mos(sp2) 2]
+    stub [side sp3 0] 28.15 [lindex $::mos(sp3) 2]
 
     # outputs rise at the ends of their tracks
-    set q_exit  [strip sn4 0]
-    set qb_exit [strip sn1 0]
+    set q_exit  [side sn4 0]
+    set qb_exit [side sn1 0]
     wire m3 $q_exit 28.18 $q_exit 34.2
     wire m3 $qb_exit 28.83 $qb_exit 34.2
     rect nwell -6.6 29.075 6.6 33.265
@@ -679,11 +743,14 @@ proc drop {layer x y} {
 # ==============================================================================
 # The leaves are stacked on one axis, the second preamplifier mirrored, so that
 # every differential pair of columns runs straight from the sampler to the
-# latch. Supplies, bias and phases rise on metal3 trunks at both sides.
+# latch. Supplies, bias and phases rise on metal3 trunks at both sides. VSS
+# and VDD run innermost on both sides, so that each column of a pair sees the
+# same trunks and the phases stay 5 um away behind them.
 
 array set trunk {
-    VSS  -11.1  VAZ  -11.9  VBN  -12.7  P1  -13.5  P1B -14.3
-    VDD   11.1  P1E   11.9  P1EB  12.7  P2   13.5  P2B  14.3  PL  15.1
+    VSS  {-11.1 11.1}  VDD {-11.9 11.9}
+    VAZ  -12.7  VBN  -13.5  P1  -14.3  P1B -15.1
+    P1E   12.7  P1EB  13.5  P2   14.3  P2B  15.1  PL  15.9
 }
 set stack {
     xsampler sampler   0.0 {}
@@ -711,12 +778,16 @@ foreach {instance cell y0 orientation} $stack {
     select clear
     foreach entry $lines($cell) {
         lassign $entry net layer y
-        drop $layer $trunk($net) [expr {$y0 + $y}]
+        foreach x $trunk($net) {
+            drop $layer $x [expr {$y0 + $y}]
+        }
     }
 }
-foreach {net x} [array get trunk] {
-    wire m3 $x 0 $x $height
-    pin $net m3 $x 0.3
+foreach {net xs} [array get trunk] {
+    foreach x $xs {
+        wire m3 $x 0 $x $height
+    }
+    pin $net m3 [lindex $xs 0] 0.3
 }
 
 # ports entering and leaving on their own columns
@@ -724,8 +795,8 @@ foreach {net x} [list VINN [strip in_pfet_n 2] VRN [strip ref_pfet_n 0] \
                       VINP [strip in_pfet_p 6] VRP [strip ref_pfet_p 8]] {
     pin $net m3 $x 0.3
 }
-pin OUT  m3 [strip sn4 0] [expr {$height - 0.2}]
-pin OUTB m3 [strip sn1 0] [expr {$height - 0.2}]
+pin OUT  m3 [side sn4 0] [expr {$height - 0.2}]
+pin OUTB m3 [side sn1 0] [expr {$height - 0.2}]
 port makeall
 
 file mkdir build/layout

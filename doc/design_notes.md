@@ -51,3 +51,22 @@ The first cut also left the lone preamplifier's outputs floating and referred it
 ## 8. Start state of the whole-converter benches
 
 The benches that include the shared fixture set the phase lines to track and every SR stage to a low output. On the schematic this converged by Newton in about 30 iterations. With the extracted comparator the first Newton pass fails at tt and dynamic gmin stepping takes over, which releases nodesets, so every SR stage started balanced at 0.85 V (the state that D7 describes, seen in a copy of the first_valid deck at tt that printed T1, T4, T7 and TB4 at time zero). The SR outputs are now set by `.ic`, which binds the transient's operating point and is released at time zero, and they start at 0 V and VDD. With +75 mV at the input, the first conversion read after power-up and the first read after LATCH_EN rises both carry the right code at tt and at ss_cold (`signoff sim signoff/wolvane.toml first_valid --corner tt,ss_cold`, extracted comparator).
+## 9. Systematic offset of the drawn comparator
+
+The first drawn comparator missed the lone_decisions row at ss_cold with 3 wrong decisions, while the schematic decided every conversion right. The extracted netlist showed clock lines coupling more to one half than the other. The stage-1 auto-zero gates had their gate straps on the same side in both halves, so P1E ran beside GN's drain strip and beside VAZ on the GP side (0.55 against 0.32 fF). The same held for P1 onto A1P and A2P. The input pairs joined INP on one gate row and INN on the other with wires of different length, the latch's ON and OP saw different loads from the SR stage (19.0 against 17.7 fF), and each coupling capacitor's bottom-plate strip faced the other capacitor's top plate.
+
+The layout is now drawn so that each half is the image of the other. The auto-zero and tail straps are mirrored and a supply trunk of each kind runs on both sides. The input pairs and the cross-coupled pairs are wired as half-turn images, with each unit in its own tap ring. The load resistors, the SR stage and the capacitor surroundings are mirrored, with grounded metal2 and metal4 strips where one side faced different wiring. One of these strips, above the latch's nfet row, is placed to even ON and OP (19.18 against 19.17 fF).
+
+The offset in the table is the constant differential source voltage at which the last two of the eight decisions turn from 0 to 1. It was found by bisection over 8 mV either side of zero in eight steps, in a copy of the run deck of `signoff sim signoff/comparator.toml comparator --corner CORNER` (its run.sp and cells.spice) with the vinp and vinn pulses replaced by constant sources at vcm plus and minus half the step. These copies were scratch decks and are not kept. The schematic in the same decks alternates 1 and 0 at zero input at all three corners.
+
+| Corner | First drawn layout | Mirrored layout |
+|---|---|---|
+| tt | -1.56 mV | -0.38 mV |
+| ss_cold | -2.28 mV | -0.22 mV |
+| ff_cold | +0.19 mV | -0.56 mV |
+
+The small figure of the first layout at ff_cold came from opposite contributions cancelling, which the other corners do not share. Averaging the remaining mirrored pairs of capacitances in the ff_cold netlist moves the offset by about 0.3 mV each for the latch and for the rest of the comparator, so no single coupling now dominates.
+
+## 10. N-well capacitance of the own-well gates
+
+The n-wells of the input and reference gates' pfets appear in the extracted comparator as capacitance from the driven net to VSS. Each input gate's well is 39.6 um2 (4.75 fF at Magic's 120 aF/um2) and VINP and VINN each have 6.25 fF to VSS, and each reference gate's well is 53.4 um2 (6.41 fF) within 8.67 fF from VRP and from VRN to VSS.
