@@ -103,16 +103,25 @@ let gap_p2b_p1b_ns = (t_p1b_fall - t_p2b_rise)*1e9
 let p1_lead_ns     = (t_p1b_fall - t_p1_rise)*1e9
 print gap_p2_p1_ns gap_p2b_p1b_ns p1_lead_ns
 
+* the input pfets' own non-overlap with the reference pfets at the end of track
+meas tran t_p1b_rise when v(p1b)=$&vh  rise=1 td=$&t_p1e_fall
+meas tran t_p2b_fall when v(p2b)=$&vh  fall=1 td=$&t_p1b_rise
+let gap_p1b_p2b_ns = (t_p2b_fall - t_p1b_rise)*1e9
+print gap_p1b_p2b_ns
+
 * average supply power over the same period
 meas tran i_avg avg i(vdd) from=30n to=40n
 let power_mw = -i_avg*mean(v(vdd))*1e3
 print power_mw
 
-* slowest 10-90% edge at the loads
+* 10-90% edges at the loads, each line and the slowest
 let edge_ns = 0
 foreach line p1e p1eb p1 p1b p2 p2b pl
   meas tran t_up   trig v($line) val=$&vlo rise=1 td=29n targ v($line) val=$&vhi rise=1 td=29n
   meas tran t_down trig v($line) val=$&vhi fall=1 td=29n targ v($line) val=$&vlo fall=1 td=29n
+  let rise_$line = t_up*1e9
+  let fall_$line = t_down*1e9
+  print rise_$line fall_$line
   if t_up*1e9 gt edge_ns
     let edge_ns = t_up*1e9
   end

@@ -77,12 +77,16 @@ group(["P2 request",
        "2/0.15 n and 8/0.15 p drive about 30 fF"],
       nor(["clk_late", "P1"], "p2_req", 2.0, 8.0, "p2_stack"))
 group(["P2 and P2B drivers",
-       "P2 4/9 drives 70 um of nfet gate and 40 fF.",
-       "P2B 6/14 drives 280 um of pfet gate and 40 fF",
-       "from one stage, so it leads P2 by about 50 ps.",
-       "Edges are 0.13 to 0.25 ns at tt"],
+       "P2 4/9 drives 210 um of nfet gate and 40 fF.",
+       "P2B 15/35 drives 840 um of pfet gate and 40 fF",
+       "through three stages of its own. The single 6/14",
+       "stage sized for 280 um gave 0.85 ns edges at",
+       "ss_cold, and a larger one there loaded p2_req",
+       "and shortened P1. P2B edges are 0.22 to 0.35 ns",
+       "at the ss corners"],
       inv("p2_req", "p2_mid", 1.0, 2.0) + inv("p2_mid", "P2", 4.0, 9.0)
-      + inv("p2_req", "P2B", 6.0, 14.0))
+      + inv("p2_req", "p2b_mid1", 1.0, 2.0) + inv("p2b_mid1", "p2b_mid2", 4.0, 9.0)
+      + inv("p2b_mid2", "P2B", 15.0, 35.0))
 
 # P1E
 group(["P1E request",

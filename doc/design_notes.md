@@ -41,3 +41,7 @@ With 20/0.15 pfet and 5/0.15 nfet reference gates, the trip points of comparator
 | 60/30 | 12.3 mV | 2.4 mV |
 
 The gates are now 60/15 (3.6 kOhm worst over 0.8 to 1.0 V at ss_cold), which removes the error at 0.95 V. The error at 0.85 V does not follow the gate width, so the reference gates are not its cause. A scratch deck of the same bench with the plates, taps and pins saved at 0.85 V showed the P2 edge pulling tap 1 from 0.83 to 0.62 V and the taps recovering with a time constant near 1 ns, but a ladder of half and of a quarter the resistance (11.46 and 22.92 um segments, scratch copies) left the error at 10.7 and 8.8 mV, so the taps are not its main cause either. At the sampling instant the pins were 6.6 mV inside the source differentially (3.8 mV at 0.9 V and 1.9 mV at 0.95 V). Each pin recharges seven input capacitors and their plate parasitics through the shared 1 kOhm and the input gates, with a time constant near 0.9 ns at ss_cold, and the residue after the track phase grows as the input gates weaken at low common mode. Input nfets of 20/0.15 and 30/0.15 in place of 10/0.15 (scratch copies) made the error worse at both ends (11.8 and 14.6 mV at 0.85 V, 8.8 and 13.5 mV at 0.95 V), because they add plate capacitance, so they were not kept. The residue is a gain loss through the source impedance, which the pin disturbance row and the source-referred transitions describe. The project's row outer_trip_common_mode bounds the error at 15 mV, which is the 25 mV of the transitions row less three sigma of a 3 mV offset and 1 mV of ladder mismatch.
+
+## 7. Slow P2B edges after the reference gates grew
+
+P2B was driven by one 6/14 inverter from p2_req, sized for 280 um of reference pfet gate. With the reference gates at 60/0.15 it drives 840 um, and its edges were 0.83 and 0.72 ns (rise and fall) at ss_hot and 0.85 and 0.55 ns at ss_cold, against 0.23 to 0.36 ns for P1B. A larger single stage (12/28 or 15/35) fixed the edges but loaded p2_req, which delayed the fall of P2 and with it the whole track phase, so P1 lost up to 75 ps at ss_cold. P2B now has a chain of its own from p2_req (1/2, 4/9, 15/35), which loads p2_req less than the old stage did. Its edges are 0.34 and 0.30 ns at ss_hot and 0.35 and 0.23 ns at ss_cold, and P1 gained about 45 ps at every slow corner (4.31 ns at ss_hot). The generator's power in the phase timing bench rose from 1.04 to 1.07 mW at tt. The trip error of the outer comparators at ss_cold (ref_settling) stayed at 13.48 mV.
