@@ -51,6 +51,7 @@ The first cut also left the lone preamplifier's outputs floating and referred it
 ## 8. Start state of the whole-converter benches
 
 The benches that include the shared fixture set the phase lines to track and every SR stage to a low output. On the schematic this converged by Newton in about 30 iterations. With the extracted comparator the first Newton pass fails at tt and dynamic gmin stepping takes over, which releases nodesets, so every SR stage started balanced at 0.85 V (the state that D7 describes, seen in a copy of the first_valid deck at tt that printed T1, T4, T7 and TB4 at time zero). The SR outputs are now set by `.ic`, which binds the transient's operating point and is released at time zero, and they start at 0 V and VDD. With +75 mV at the input, the first conversion read after power-up and the first read after LATCH_EN rises both carry the right code at tt and at ss_cold (`signoff sim signoff/wolvane.toml first_valid --corner tt,ss_cold`, extracted comparator).
+
 ## 9. Systematic offset of the drawn comparator
 
 The first drawn comparator missed the lone_decisions row at ss_cold with 3 wrong decisions, while the schematic decided every conversion right. The extracted netlist showed clock lines coupling more to one half than the other. The stage-1 auto-zero gates had their gate straps on the same side in both halves, so P1E ran beside GN's drain strip and beside VAZ on the GP side (0.55 against 0.32 fF). The same held for P1 onto A1P and A2P. The input pairs joined INP on one gate row and INN on the other with wires of different length, the latch's ON and OP saw different loads from the SR stage (19.0 against 17.7 fF), and each coupling capacitor's bottom-plate strip faced the other capacitor's top plate.
@@ -70,3 +71,7 @@ The small figure of the first layout at ff_cold came from opposite contributions
 ## 10. N-well capacitance of the own-well gates
 
 The n-wells of the input and reference gates' pfets appear in the extracted comparator as capacitance from the driven net to VSS. Each input gate's well is 39.6 um2 (4.75 fF at Magic's 120 aF/um2) and VINP and VINN each have 6.25 fF to VSS, and each reference gate's well is 53.4 um2 (6.41 fF) within 8.67 fF from VRP and from VRN to VSS.
+
+## 11. Slow P2B edges after the reference gates grew
+
+P2B was driven by one 6/14 inverter from p2_req, sized for 280 um of reference pfet gate. With the reference gates at 60/0.15 it drives 840 um, and its edges were 0.83 and 0.72 ns (rise and fall) at ss_hot and 0.85 and 0.55 ns at ss_cold, against 0.23 to 0.36 ns for P1B. A larger single stage (12/28 or 15/35) fixed the edges but loaded p2_req, which delayed the fall of P2 and with it the whole track phase, so P1 lost up to 75 ps at ss_cold. P2B now has a chain of its own from p2_req (1/2, 4/9, 15/35), which loads p2_req less than the old stage did. Its edges are 0.34 and 0.30 ns at ss_hot and 0.35 and 0.23 ns at ss_cold, and P1 gained about 45 ps at every slow corner (4.31 ns at ss_hot). The generator's power in the phase timing bench rose from 1.04 to 1.07 mW at tt. The trip error of the outer comparators at ss_cold (ref_settling) stayed at 13.48 mV.
