@@ -57,13 +57,13 @@ group(["Clock input",
 group(["Clock delay",
        "The L=0.9 stage sets how long P2 stays on",
        "after CLK rises, which gives P2 about 0.5 ns",
-       "more of the period than P1 (P1 high 4.46 ns",
-       "at tt, 4.18 ns at ss_hot). The two L=0.25",
+       "more of the period than P1. The two L=0.3",
        "stages that follow set how far PL falls",
-       "ahead of P2 (0.19 ns at tt, 0.13 ns at ff_cold)"],
+       "ahead of P2 (75 ps at ff_cold once P2's",
+       "driver was sized for the drawn comparators)"],
       inv("clk_buf", "delay1", 0.42, 0.84, 0.9, 0.9)
-      + inv("delay1", "delay2", 0.42, 0.84, 0.25, 0.25)
-      + inv("delay2", "delay3", 0.42, 0.84, 0.25, 0.25))
+      + inv("delay1", "delay2", 0.42, 0.84, 0.3, 0.3)
+      + inv("delay2", "delay3", 0.42, 0.84, 0.3, 0.3))
 group(["Late clock",
        "Rises after the delay and falls with CLK.",
        "Series pfets are 4x the nfets to even",
@@ -77,14 +77,15 @@ group(["P2 request",
        "2/0.15 n and 8/0.15 p drive about 30 fF"],
       nor(["clk_late", "P1"], "p2_req", 2.0, 8.0, "p2_stack"))
 group(["P2 and P2B drivers",
-       "P2 4/9 drives 210 um of nfet gate and 40 fF.",
+       "P2 10/22 drives 210 um of nfet gate and about",
+       "450 fF of drawn trunk and top-level wire.",
        "P2B 15/35 drives 840 um of pfet gate and 40 fF",
        "through three stages of its own. The single 6/14",
        "stage sized for 280 um gave 0.85 ns edges at",
        "ss_cold, and a larger one there loaded p2_req",
        "and shortened P1. P2B edges are 0.22 to 0.35 ns",
        "at the ss corners"],
-      inv("p2_req", "p2_mid", 1.0, 2.0) + inv("p2_mid", "P2", 4.0, 9.0)
+      inv("p2_req", "p2_mid", 2.0, 4.0) + inv("p2_mid", "P2", 10.0, 22.0)
       + inv("p2_req", "p2b_mid1", 1.0, 2.0) + inv("p2b_mid1", "p2b_mid2", 4.0, 9.0)
       + inv("p2b_mid2", "P2B", 15.0, 35.0))
 
@@ -92,14 +93,15 @@ group(["P2 and P2B drivers",
 group(["P1E request",
        "High while CLK is high and the P2 line is",
        "low. It also opens the enable latch.",
-       "2/0.15 n and 8/0.15 p drive about 25 fF"],
-      nor(["clk_b", "P2"], "p1e_req", 2.0, 8.0, "p1e_stack"))
+       "3/0.15 n and 12/0.15 p drive the P1EB stage"],
+      nor(["clk_b", "P2"], "p1e_req", 3.0, 12.0, "p1e_stack"))
 group(["P1E and P1EB drivers",
-       "P1E 2.5/5 drives 28 um of nfet gate and 40 fF.",
-       "P1EB 3/7 drives 112 um of pfet gate and 40 fF",
-       "from one stage. Edges are 0.13 to 0.24 ns at tt"],
-      inv("p1e_req", "p1e_mid", 0.84, 1.68) + inv("p1e_mid", "P1E", 2.5, 5.0)
-      + inv("p1e_req", "P1EB", 3.0, 7.0))
+       "Each line carries about 290 fF of drawn trunk",
+       "and wire besides its gates (P1E 28 um nfet,",
+       "P1EB 112 um pfet). P1E 8/16 through two stages,",
+       "P1EB 6/14 from one, so the two cross together"],
+      inv("p1e_req", "p1e_mid", 2.0, 4.0) + inv("p1e_mid", "P1E", 8.0, 16.0)
+      + inv("p1e_req", "P1EB", 6.0, 14.0))
 
 # P1
 group(["P1 request, active low",
@@ -160,10 +162,11 @@ group(["PL early clock",
 group(["PL gate and driver",
        "PL is high when the delayed P2, the early",
        "clock and the latched enable are all high.",
-       "PL 3/7 drives 42 um of nfet and 28 um of",
-       "pfet gate and 40 fF"],
-      nand(["p2_delayed", "delay1_pl", "en_latched"], "pl_b", 1.5, 1.0, "pl_stack")
-      + inv("pl_b", "PL", 3.0, 7.0))
+       "PL 8/18 drives 42 um of nfet and 28 um of",
+       "pfet gate and about 280 fF of trunk and wire.",
+       "At 3/7 the latch window fell to 1.0 ns at ss_hot"],
+      nand(["p2_delayed", "delay1_pl", "en_latched"], "pl_b", 3.0, 2.0, "pl_stack")
+      + inv("pl_b", "PL", 8.0, 18.0))
 
 # ---------------------------------------------------------------- schematic
 rule = "=" * 60

@@ -49,10 +49,10 @@ T {2/0.15} 380 470 0 0 0.2 0.2 {}
 T {Clock delay
 The L=0.9 stage sets how long P2 stays on
 after CLK rises, which gives P2 about 0.5 ns
-more of the period than P1 (P1 high 4.46 ns
-at tt, 4.18 ns at ss_hot). The two L=0.25
+more of the period than P1. The two L=0.3
 stages that follow set how far PL falls
-ahead of P2 (0.19 ns at tt, 0.13 ns at ff_cold)} 780 -300 0 0 0.25 0.25 {}
+ahead of P2 (75 ps at ff_cold once P2's
+driver was sized for the drawn comparators)} 780 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 60 0 0 {name=MN3 L=0.9 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 30 0 0 {name=l17 lab=delay1}
 C {devices/lab_pin.sym} 820 60 0 0 {name=l18 lab=clk_buf}
@@ -65,30 +65,30 @@ C {devices/lab_pin.sym} 820 200 0 0 {name=l22 lab=clk_buf}
 C {devices/lab_pin.sym} 860 170 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 860 200 0 0 {name=l24 lab=VDD}
 T {0.84/0.9} 900 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 340 0 0 {name=MN4 L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 340 0 0 {name=MN4 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 310 0 0 {name=l25 lab=delay2}
 C {devices/lab_pin.sym} 820 340 0 0 {name=l26 lab=delay1}
 C {devices/lab_pin.sym} 860 370 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 860 340 0 0 {name=l28 lab=VSS}
-T {0.42/0.25} 900 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 480 0 0 {name=MP4 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.42/0.3} 900 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 480 0 0 {name=MP4 L=0.3 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 510 0 0 {name=l29 lab=delay2}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l30 lab=delay1}
 C {devices/lab_pin.sym} 860 450 0 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 860 480 0 0 {name=l32 lab=VDD}
-T {0.84/0.25} 900 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 620 0 0 {name=MN5 L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.84/0.3} 900 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 620 0 0 {name=MN5 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 590 0 0 {name=l33 lab=delay3}
 C {devices/lab_pin.sym} 820 620 0 0 {name=l34 lab=delay2}
 C {devices/lab_pin.sym} 860 650 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 860 620 0 0 {name=l36 lab=VSS}
-T {0.42/0.25} 900 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 760 0 0 {name=MP5 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.42/0.3} 900 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 760 0 0 {name=MP5 L=0.3 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 790 0 0 {name=l37 lab=delay3}
 C {devices/lab_pin.sym} 820 760 0 0 {name=l38 lab=delay2}
 C {devices/lab_pin.sym} 860 730 0 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 860 760 0 0 {name=l40 lab=VDD}
-T {0.84/0.25} 900 750 0 0 0.2 0.2 {}
+T {0.84/0.3} 900 750 0 0 0.2 0.2 {}
 T {Late clock
 Rises after the delay and falls with CLK.
 Series pfets are 4x the nfets to even
@@ -146,37 +146,38 @@ C {devices/lab_pin.sym} 1900 510 0 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1900 480 0 0 {name=l72 lab=VSS}
 T {2/0.15} 1940 470 0 0 0.2 0.2 {}
 T {P2 and P2B drivers
-P2 4/9 drives 210 um of nfet gate and 40 fF.
+P2 10/22 drives 210 um of nfet gate and about
+450 fF of drawn trunk and top-level wire.
 P2B 15/35 drives 840 um of pfet gate and 40 fF
 through three stages of its own. The single 6/14
 stage sized for 280 um gave 0.85 ns edges at
 ss_cold, and a larger one there loaded p2_req
 and shortened P1. P2B edges are 0.22 to 0.35 ns
 at the ss corners} 2340 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 60 0 0 {name=MN10 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 60 0 0 {name=MN10 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l73 lab=p2_mid}
 C {devices/lab_pin.sym} 2380 60 0 0 {name=l74 lab=p2_req}
 C {devices/lab_pin.sym} 2420 90 0 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 2420 60 0 0 {name=l76 lab=VSS}
-T {1/0.15} 2460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MP10 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2/0.15} 2460 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MP10 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 230 0 0 {name=l77 lab=p2_mid}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=l78 lab=p2_req}
 C {devices/lab_pin.sym} 2420 170 0 0 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 2420 200 0 0 {name=l80 lab=VDD}
-T {2/0.15} 2460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 340 0 0 {name=MN11 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4/0.15} 2460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 340 0 0 {name=MN11 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 310 0 0 {name=l81 lab=P2}
 C {devices/lab_pin.sym} 2380 340 0 0 {name=l82 lab=p2_mid}
 C {devices/lab_pin.sym} 2420 370 0 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 2420 340 0 0 {name=l84 lab=VSS}
-T {4/0.15} 2460 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 480 0 0 {name=MP11 L=0.15 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10/0.15} 2460 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 480 0 0 {name=MP11 L=0.15 W=22 nf=1 mult=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 510 0 0 {name=l85 lab=P2}
 C {devices/lab_pin.sym} 2380 480 0 0 {name=l86 lab=p2_mid}
 C {devices/lab_pin.sym} 2420 450 0 0 {name=l87 lab=VDD}
 C {devices/lab_pin.sym} 2420 480 0 0 {name=l88 lab=VDD}
-T {9/0.15} 2460 470 0 0 0.2 0.2 {}
+T {22/0.15} 2460 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 620 0 0 {name=MN12 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 590 0 0 {name=l89 lab=p2b_mid1}
 C {devices/lab_pin.sym} 2380 620 0 0 {name=l90 lab=p2_req}
@@ -216,71 +217,72 @@ T {35/0.15} 2460 1310 0 0 0.2 0.2 {}
 T {P1E request
 High while CLK is high and the P2 line is
 low. It also opens the enable latch.
-2/0.15 n and 8/0.15 p drive about 25 fF} 2860 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 60 0 0 {name=MP15 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+3/0.15 n and 12/0.15 p drive the P1EB stage} 2860 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 60 0 0 {name=MP15 L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2940 90 0 0 {name=l113 lab=p1e_req}
 C {devices/lab_pin.sym} 2900 60 0 0 {name=l114 lab=clk_b}
 C {devices/lab_pin.sym} 2940 30 0 0 {name=l115 lab=p1e_stack1}
 C {devices/lab_pin.sym} 2940 60 0 0 {name=l116 lab=VDD}
-T {8/0.15} 2980 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 200 0 0 {name=MP16 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {12/0.15} 2980 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 200 0 0 {name=MP16 L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2940 230 0 0 {name=l117 lab=p1e_stack1}
 C {devices/lab_pin.sym} 2900 200 0 0 {name=l118 lab=P2}
 C {devices/lab_pin.sym} 2940 170 0 0 {name=l119 lab=VDD}
 C {devices/lab_pin.sym} 2940 200 0 0 {name=l120 lab=VDD}
-T {8/0.15} 2980 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2920 340 0 0 {name=MN15 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {12/0.15} 2980 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2920 340 0 0 {name=MN15 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2940 310 0 0 {name=l121 lab=p1e_req}
 C {devices/lab_pin.sym} 2900 340 0 0 {name=l122 lab=clk_b}
 C {devices/lab_pin.sym} 2940 370 0 0 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 2940 340 0 0 {name=l124 lab=VSS}
-T {2/0.15} 2980 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2920 480 0 0 {name=MN16 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3/0.15} 2980 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2920 480 0 0 {name=MN16 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2940 450 0 0 {name=l125 lab=p1e_req}
 C {devices/lab_pin.sym} 2900 480 0 0 {name=l126 lab=P2}
 C {devices/lab_pin.sym} 2940 510 0 0 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 2940 480 0 0 {name=l128 lab=VSS}
-T {2/0.15} 2980 470 0 0 0.2 0.2 {}
+T {3/0.15} 2980 470 0 0 0.2 0.2 {}
 T {P1E and P1EB drivers
-P1E 2.5/5 drives 28 um of nfet gate and 40 fF.
-P1EB 3/7 drives 112 um of pfet gate and 40 fF
-from one stage. Edges are 0.13 to 0.24 ns at tt} 3380 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 60 0 0 {name=MN17 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+Each line carries about 290 fF of drawn trunk
+and wire besides its gates (P1E 28 um nfet,
+P1EB 112 um pfet). P1E 8/16 through two stages,
+P1EB 6/14 from one, so the two cross together} 3380 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 60 0 0 {name=MN17 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3460 30 0 0 {name=l129 lab=p1e_mid}
 C {devices/lab_pin.sym} 3420 60 0 0 {name=l130 lab=p1e_req}
 C {devices/lab_pin.sym} 3460 90 0 0 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 3460 60 0 0 {name=l132 lab=VSS}
-T {0.84/0.15} 3500 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3440 200 0 0 {name=MP17 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2/0.15} 3500 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3440 200 0 0 {name=MP17 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3460 230 0 0 {name=l133 lab=p1e_mid}
 C {devices/lab_pin.sym} 3420 200 0 0 {name=l134 lab=p1e_req}
 C {devices/lab_pin.sym} 3460 170 0 0 {name=l135 lab=VDD}
 C {devices/lab_pin.sym} 3460 200 0 0 {name=l136 lab=VDD}
-T {1.68/0.15} 3500 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 340 0 0 {name=MN18 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4/0.15} 3500 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 340 0 0 {name=MN18 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3460 310 0 0 {name=l137 lab=P1E}
 C {devices/lab_pin.sym} 3420 340 0 0 {name=l138 lab=p1e_mid}
 C {devices/lab_pin.sym} 3460 370 0 0 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 3460 340 0 0 {name=l140 lab=VSS}
-T {2.5/0.15} 3500 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3440 480 0 0 {name=MP18 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8/0.15} 3500 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3440 480 0 0 {name=MP18 L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3460 510 0 0 {name=l141 lab=P1E}
 C {devices/lab_pin.sym} 3420 480 0 0 {name=l142 lab=p1e_mid}
 C {devices/lab_pin.sym} 3460 450 0 0 {name=l143 lab=VDD}
 C {devices/lab_pin.sym} 3460 480 0 0 {name=l144 lab=VDD}
-T {5/0.15} 3500 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 620 0 0 {name=MN19 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {16/0.15} 3500 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 620 0 0 {name=MN19 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3460 590 0 0 {name=l145 lab=P1EB}
 C {devices/lab_pin.sym} 3420 620 0 0 {name=l146 lab=p1e_req}
 C {devices/lab_pin.sym} 3460 650 0 0 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 3460 620 0 0 {name=l148 lab=VSS}
-T {3/0.15} 3500 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3440 760 0 0 {name=MP19 L=0.15 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {6/0.15} 3500 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3440 760 0 0 {name=MP19 L=0.15 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3460 790 0 0 {name=l149 lab=P1EB}
 C {devices/lab_pin.sym} 3420 760 0 0 {name=l150 lab=p1e_req}
 C {devices/lab_pin.sym} 3460 730 0 0 {name=l151 lab=VDD}
 C {devices/lab_pin.sym} 3460 760 0 0 {name=l152 lab=VDD}
-T {7/0.15} 3500 750 0 0 0.2 0.2 {}
+T {14/0.15} 3500 750 0 0 0.2 0.2 {}
 T {P1 request, active low
 P1 stays on until the P1E line has fallen,
 which makes the 0.31 ns P1E lead at tt.
@@ -520,56 +522,57 @@ T {0.84/0.9} 6100 190 0 0 0.2 0.2 {}
 T {PL gate and driver
 PL is high when the delayed P2, the early
 clock and the latched enable are all high.
-PL 3/7 drives 42 um of nfet and 28 um of
-pfet gate and 40 fF} 6500 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6560 60 0 0 {name=MN37 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+PL 8/18 drives 42 um of nfet and 28 um of
+pfet gate and about 280 fF of trunk and wire.
+At 3/7 the latch window fell to 1.0 ns at ss_hot} 6500 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6560 60 0 0 {name=MN37 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6580 30 0 0 {name=l289 lab=pl_b}
 C {devices/lab_pin.sym} 6540 60 0 0 {name=l290 lab=p2_delayed}
 C {devices/lab_pin.sym} 6580 90 0 0 {name=l291 lab=pl_stack1}
 C {devices/lab_pin.sym} 6580 60 0 0 {name=l292 lab=VSS}
-T {1.5/0.15} 6620 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6560 200 0 0 {name=MN38 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3/0.15} 6620 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6560 200 0 0 {name=MN38 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6580 170 0 0 {name=l293 lab=pl_stack1}
 C {devices/lab_pin.sym} 6540 200 0 0 {name=l294 lab=delay1_pl}
 C {devices/lab_pin.sym} 6580 230 0 0 {name=l295 lab=pl_stack2}
 C {devices/lab_pin.sym} 6580 200 0 0 {name=l296 lab=VSS}
-T {1.5/0.15} 6620 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6560 340 0 0 {name=MN39 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3/0.15} 6620 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6560 340 0 0 {name=MN39 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6580 310 0 0 {name=l297 lab=pl_stack2}
 C {devices/lab_pin.sym} 6540 340 0 0 {name=l298 lab=en_latched}
 C {devices/lab_pin.sym} 6580 370 0 0 {name=l299 lab=VSS}
 C {devices/lab_pin.sym} 6580 340 0 0 {name=l300 lab=VSS}
-T {1.5/0.15} 6620 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6560 480 0 0 {name=MP37 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {3/0.15} 6620 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6560 480 0 0 {name=MP37 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6580 510 0 0 {name=l301 lab=pl_b}
 C {devices/lab_pin.sym} 6540 480 0 0 {name=l302 lab=p2_delayed}
 C {devices/lab_pin.sym} 6580 450 0 0 {name=l303 lab=VDD}
 C {devices/lab_pin.sym} 6580 480 0 0 {name=l304 lab=VDD}
-T {1/0.15} 6620 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6560 620 0 0 {name=MP38 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2/0.15} 6620 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6560 620 0 0 {name=MP38 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6580 650 0 0 {name=l305 lab=pl_b}
 C {devices/lab_pin.sym} 6540 620 0 0 {name=l306 lab=delay1_pl}
 C {devices/lab_pin.sym} 6580 590 0 0 {name=l307 lab=VDD}
 C {devices/lab_pin.sym} 6580 620 0 0 {name=l308 lab=VDD}
-T {1/0.15} 6620 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6560 760 0 0 {name=MP39 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2/0.15} 6620 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6560 760 0 0 {name=MP39 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6580 790 0 0 {name=l309 lab=pl_b}
 C {devices/lab_pin.sym} 6540 760 0 0 {name=l310 lab=en_latched}
 C {devices/lab_pin.sym} 6580 730 0 0 {name=l311 lab=VDD}
 C {devices/lab_pin.sym} 6580 760 0 0 {name=l312 lab=VDD}
-T {1/0.15} 6620 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6560 900 0 0 {name=MN40 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2/0.15} 6620 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6560 900 0 0 {name=MN40 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6580 870 0 0 {name=l313 lab=PL}
 C {devices/lab_pin.sym} 6540 900 0 0 {name=l314 lab=pl_b}
 C {devices/lab_pin.sym} 6580 930 0 0 {name=l315 lab=VSS}
 C {devices/lab_pin.sym} 6580 900 0 0 {name=l316 lab=VSS}
-T {3/0.15} 6620 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6560 1040 0 0 {name=MP40 L=0.15 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8/0.15} 6620 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6560 1040 0 0 {name=MP40 L=0.15 W=18 nf=1 mult=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6580 1070 0 0 {name=l317 lab=PL}
 C {devices/lab_pin.sym} 6540 1040 0 0 {name=l318 lab=pl_b}
 C {devices/lab_pin.sym} 6580 1010 0 0 {name=l319 lab=VDD}
 C {devices/lab_pin.sym} 6580 1040 0 0 {name=l320 lab=VDD}
-T {7/0.15} 6620 1030 0 0 0.2 0.2 {}
+T {18/0.15} 6620 1030 0 0 0.2 0.2 {}
 T {Phase line wiring
 Each line runs across seven comparators.
 The capacitors are estimates of that
