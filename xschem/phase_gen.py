@@ -99,7 +99,7 @@ group(["P1E and P1EB drivers",
        "Each line carries about 290 fF of drawn trunk",
        "and wire besides its gates (P1E 28 um nfet,",
        "P1EB 112 um pfet). P1E 8/16 through two stages,",
-       "P1EB 6/14 from one, so the two cross together"],
+       "P1EB 6/14 from one"],
       inv("p1e_req", "p1e_mid", 2.0, 4.0) + inv("p1e_mid", "P1E", 8.0, 16.0)
       + inv("p1e_req", "P1EB", 6.0, 14.0))
 

@@ -246,7 +246,7 @@ T {P1E and P1EB drivers
 Each line carries about 290 fF of drawn trunk
 and wire besides its gates (P1E 28 um nfet,
 P1EB 112 um pfet). P1E 8/16 through two stages,
-P1EB 6/14 from one, so the two cross together} 3380 -300 0 0 0.25 0.25 {}
+P1EB 6/14 from one} 3380 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3440 60 0 0 {name=MN17 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3460 30 0 0 {name=l129 lab=p1e_mid}
 C {devices/lab_pin.sym} 3420 60 0 0 {name=l130 lab=p1e_req}
