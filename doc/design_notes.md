@@ -75,3 +75,7 @@ The n-wells of the input and reference gates' pfets appear in the extracted comp
 ## 11. Slow P2B edges after the reference gates grew
 
 P2B was driven by one 6/14 inverter from p2_req, sized for 280 um of reference pfet gate. With the reference gates at 60/0.15 it drives 840 um, and its edges were 0.83 and 0.72 ns (rise and fall) at ss_hot and 0.85 and 0.55 ns at ss_cold, against 0.23 to 0.36 ns for P1B. A larger single stage (12/28 or 15/35) fixed the edges but loaded p2_req, which delayed the fall of P2 and with it the whole track phase, so P1 lost up to 75 ps at ss_cold. P2B now has a chain of its own from p2_req (1/2, 4/9, 15/35), which loads p2_req less than the old stage did. Its edges are 0.34 and 0.30 ns at ss_hot and 0.35 and 0.23 ns at ss_cold, and P1 gained about 45 ps at every slow corner (4.31 ns at ss_hot). The generator's power in the phase timing bench rose from 1.04 to 1.07 mW at tt. The trip error of the outer comparators at ss_cold (ref_settling) stayed at 13.48 mV.
+
+## 12. Phase lines loaded by the drawn comparators
+
+The phase timing bench loaded the generator with one transistor of each switch's total gate width per comparator, and the leaves carried their wire-load estimates. Once the comparator was drawn and extracted, each phase line carried 36 to 52 fF of trunk and strap per comparator, and each trunk coupled about 14.5 fF to its neighbour. In the whole converter at ss_hot, P1E then fell 0.81 ns after CLK, P2 rose 2.33 ns after it and the latch window shrank to 1.05 ns against the 2.0 ns that the latch window row asks for (copy of the phase_timing deck with seven extracted comparators, one run at ss_hot). The timing bench now loads the generator with seven extracted comparators and with 25 fF of top-level wire on each line, which the top level also carries. The P1E, P1EB, P2 and PL drivers were resized for that load (P1E 8/16, P1EB 6/14, P2 10/22, PL 8/18), and the two L=0.25 stages of the clock delay went to L=0.3, because the faster P2 left PL only 44 ps ahead of P2's fall at ff_cold. The latch window is then 2.10 ns at ss_hot and 2.09 ns at ss_cold, and PL falls 75 ps ahead of P2 at ff_cold (`signoff sim signoff/wolvane.toml phase_timing --corner ss_hot,ss_cold,tt,ff_cold -j 4`).
