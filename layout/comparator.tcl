@@ -188,18 +188,16 @@ proc dummy {name} {
 # ------------------------------------------------------------------------------
 # Cell-wide lines
 # ------------------------------------------------------------------------------
-# Supplies, bias and phases cross every leaf as horizontal lines out to the
-# trunks at the comparator's sides. Each leaf records them here for the top.
+# Supplies, bias and phases cross every leaf as horizontal lines, drawn in the
+# leaf to the same reach on both sides. The top extends each line out to the
+# metal3 trunks of its own net only, so that a line crosses no trunk that it
+# does not drop to. Each leaf records its lines here for the top.
 
-set edge 16.3
+set reach 10.3
 
 proc line {cell net layer y} {
-    global edge
-    if {$layer eq "m1"} {
-        rect m1 -$edge [expr {$y - 0.115}] $edge [expr {$y + 0.115}]
-    } else {
-        rect m2 -$edge [expr {$y - 0.13}] $edge [expr {$y + 0.13}]
-    }
+    global reach
+    wire $layer -$reach $y $reach $y
     lappend ::lines($cell) [list $net $layer $y]
 }
 
@@ -372,7 +370,7 @@ proc autozero {cell yn yp nsize psize phase phaseb} {
     set vaz_y    [expr {$phaseb_y + 0.8}]
     line $cell VDD m1 [ring_y azlp]
     line $cell $phaseb m2 $phaseb_y
-    line $cell VAZ m2 $vaz_y
+    line $cell VAZ m4 $vaz_y
     foreach {name side} {azlp left azrp right} {
         set joiner [gate $name $side]
         via1 $joiner [gate_y $name top]
@@ -387,7 +385,7 @@ proc autozero {cell yn yp nsize psize phase phaseb} {
     via2 -7.5 $high
     via2 7.5 $high
     via2 0 $low
-    via2 0 $vaz_y
+    via3 0 $vaz_y
     wire m3 0 $yn 0 $vaz_y
     return [expr {$vaz_y + 0.6}]
 }
@@ -404,10 +402,14 @@ proc sampler {} {
     global size
     load sampler -force
     set ::lines(sampler) {}
+
+    # VSS at 9.2 is drawn on metal2 as well, because P1 and P2B 1 um apart
+    # coupled 1 fF across the sampler without it.
     line sampler VSS m1 0.25
     line sampler P1B m2 0.75
     line sampler P1 m2 8.7
     line sampler VSS m1 9.2
+    line sampler VSS m2 9.2
     line sampler P2B m2 9.7
     line sampler P2 m2 20.4
 
@@ -550,7 +552,8 @@ proc preamp {} {
     set vss_y [ring_y azln]
     rect m4 -0.15 24.8 0.15 [expr {$vss_y + 0.165}]
     via3 0 $vss_y
-    drop m1 0 $vss_y
+    via1 0 $vss_y
+    via2 0 $vss_y
     rect m3 -0.21 [expr {$vss_y - 0.16}] 0.21 [expr {$vss_y + 0.45}]
     foreach {shield trunk} {-10.1 -11.1 10.1 11.1} {
         rect m4 [expr {$shield - 0.15}] 23.0 [expr {$shield + 0.15}] 32.2
@@ -732,10 +735,16 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 
-# via from a cell-wide line at height y down or up to the metal3 trunk at x
+# Cell-wide line at height y extended from the leaf's reach to the trunk at
+# x, with the vias down or up to the trunk's metal3
 proc drop {layer x y} {
-    if {$layer eq "m1"} {via1 $x $y}
-    via2 $x $y
+    global reach
+    wire $layer [expr {$x < 0 ? $x : $reach}] $y [expr {$x < 0 ? -$reach : $x}] $y
+    switch $layer {
+        m1 {via1 $x $y; via2 $x $y}
+        m2 {via2 $x $y}
+        m4 {via3 $x $y}
+    }
 }
 
 # ==============================================================================
@@ -743,14 +752,16 @@ proc drop {layer x y} {
 # ==============================================================================
 # The leaves are stacked on one axis, the second preamplifier mirrored, so that
 # every differential pair of columns runs straight from the sampler to the
-# latch. Supplies, bias and phases rise on metal3 trunks at both sides. VSS
-# and VDD run innermost on both sides, so that each column of a pair sees the
-# same trunks and the phases stay 5 um away behind them.
+# latch. Supplies, bias and phases rise on metal3 trunks at both sides, a VSS
+# or VDD trunk between every two signal trunks and VSS innermost, so that each
+# column of a pair sees the same trunk and no phase couples to another phase
+# or to the bias.
 
 array set trunk {
-    VSS  {-11.1 11.1}  VDD {-11.9 11.9}
-    VAZ  -12.7  VBN  -13.5  P1  -14.3  P1B -15.1
-    P1E   12.7  P1EB  13.5  P2   14.3  P2B  15.1  PL  15.9
+    VSS  {-11.1 -14.3 11.1 14.3 17.5}
+    VDD  {-12.7 -15.9 12.7 15.9}
+    VAZ  -11.9  VBN  -13.5  P1   -15.1  P1B -16.7
+    P1E   11.9  P1EB  13.5  P2    15.1  P2B  16.7  PL  18.3
 }
 set stack {
     xsampler sampler   0.0 {}
