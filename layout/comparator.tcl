@@ -370,7 +370,11 @@ proc autozero {cell yn yp nsize psize phase phaseb} {
     set vaz_y    [expr {$phaseb_y + 0.8}]
     line $cell VDD m1 [ring_y azlp]
     line $cell $phaseb m2 $phaseb_y
+
+    # VAZ runs on metal4, because on metal2 it faced the inverted phase 0.8 um
+    # below and the next leaf's VBN or PL line above over the whole width.
     line $cell VAZ m4 $vaz_y
+
     foreach {name side} {azlp left azrp right} {
         set joiner [gate $name $side]
         via1 $joiner [gate_y $name top]
@@ -558,7 +562,7 @@ proc preamp {} {
     foreach {shield trunk} {-10.1 -11.1 10.1 11.1} {
         rect m4 [expr {$shield - 0.15}] 23.0 [expr {$shield + 0.15}] 32.2
         via3 $shield 23.2
-        wire m3 $shield 23.2 $trunk 23.2
+        rect m3 $shield 23.01 $trunk 23.39
     }
 }
 
@@ -794,9 +798,12 @@ foreach {instance cell y0 orientation} $stack {
         }
     }
 }
+
+# Trunks are drawn at metal3's least width, which takes 2.7 fF off each
+# phase line against the usual 0.38 um.
 foreach {net xs} [array get trunk] {
     foreach x $xs {
-        wire m3 $x 0 $x $height
+        rect m3 [expr {$x - 0.15}] -0.19 [expr {$x + 0.15}] [expr {$height + 0.19}]
     }
     pin $net m3 [lindex $xs 0] 0.3
 }
