@@ -70,3 +70,53 @@ The small figure of the first layout at ff_cold came from opposite contributions
 ## 10. N-well capacitance of the own-well gates
 
 The n-wells of the input and reference gates' pfets appear in the extracted comparator as capacitance from the driven net to VSS. Each input gate's well is 39.6 um2 (4.75 fF at Magic's 120 aF/um2) and VINP and VINN each have 6.25 fF to VSS, and each reference gate's well is 53.4 um2 (6.41 fF) within 8.67 fF from VRP and from VRN to VSS.
+
+## 11. Coupling between the comparator's phase and bias trunks
+
+The supplies, the bias and the phases rise on metal3 trunks 0.8 um apart at both sides of the drawn comparator. As first drawn, the supplies ran innermost and the phase and bias trunks lay side by side beyond them, so each pair of neighbours coupled 14.5 to 17.6 fF over the cell's 159 um, and seven comparators share each line. With the extracted comparators the kickback row read 45.9 mV at tt against its limit of 10 mV, and 0.70 mV with only the P2B to PL capacitor deleted from the extracted netlist. PL's edge moved P2B and with it the reference gates of every sampler. The complementary phases also loaded each other's edges, and the latch window of the phase_timing bench at ss_hot was 1.03 ns.
+
+A supply trunk is now placed between every two signal trunks. The left side holds VSS, VAZ, VDD, VBN, VSS, P1, VDD and P1B from the axis outwards, and the right side VSS, P1E, VDD, P1EB, VSS, P2, VDD, P2B, VSS and PL. Every trunk is 0.3 um wide at the same pitch. Each cell-wide line is drawn to 10.3 um either side of the axis in its leaf and extended by the top cell to its own net's trunks only, so no line crosses the trunk of another signal. VAZ's line in each auto-zero block was moved to metal4, because on metal2 it lay 0.8 um from the inverted phase and 1.1 um from the next leaf's VBN or PL line. A VSS line on metal2 was added between P1 and P2B in the sampler.
+
+The couplings below are sums of the capacitors between each pair of nets in the netlist of `signoff extract signoff/comparator.toml comparator`, for one comparator.
+
+| Nets | Adjacent trunks | Shielded trunks |
+|---|---|---|
+| VAZ, VBN | 17.63 fF | 0.38 fF |
+| P1, P1B | 15.33 fF | 0.59 fF |
+| P1, VBN | 14.65 fF | 0.14 fF |
+| P1E, P1EB | 14.64 fF | 0.12 fF |
+| P2, P2B | 14.64 fF | 0.18 fF |
+| P2B, PL | 14.55 fF | 0.10 fF |
+| P1EB, P2 | 14.50 fF | 0.05 fF |
+| P1B, VAZ | 6.03 fF | 2.24 fF |
+| P1EB, VAZ | 3.61 fF | 1.61 fF |
+| P1, P2B | 1.75 fF | 0.00 fF |
+
+Every other coupling between two of P1E, P1EB, P1, P1B, P2, P2B, PL, VAZ, VBN, VINP, VINN, VRP and VRN is under 1 fF, except where a switch's gate meets its own source, or its well in the own-well pfets, together with the wiring around them in the sampler and the auto-zero blocks. These are P2B to VRN and VRP (4.4 fF each), P1B to VINN and VINP (3.8 fF), P2 to VRP and VRN (1.3 fF), P1 to VAZ (1.1 fF over both preamplifiers) and what remains of P1B and P1EB to VAZ in the table. They were left as drawn.
+
+The total capacitance of each line of one comparator in the same netlist is given in the following table.
+
+| Net | Adjacent trunks | Shielded trunks |
+|---|---|---|
+| P1E | 37.7 fF | 33.2 fF |
+| P1EB | 39.8 fF | 34.9 fF |
+| P1 | 51.8 fF | 45.9 fF |
+| P1B | 51.7 fF | 45.5 fF |
+| P2 | 40.4 fF | 36.3 fF |
+| P2B | 48.8 fF | 45.3 fF |
+| PL | 36.1 fF | 32.2 fF |
+| VAZ | 64.7 fF | 54.1 fF |
+| VBN | 49.9 fF | 43.7 fF |
+
+The converter's figures with seven extracted comparators and the comparator's own figures changed as follows. The offset is found as in note 9, to 0.06 mV, and its figures with adjacent trunks are those of note 9.
+
+| Figure | Corner | Adjacent trunks | Shielded trunks |
+|---|---|---|---|
+| Kickback (tap kick) | tt | 45.9 mV | 0.53 mV |
+| Latch window (phase_timing) | ss_hot | 1.03 ns | 1.47 ns |
+| Systematic offset | tt | -0.38 mV | -0.25 mV |
+| Systematic offset | ss_cold | -0.22 mV | -0.16 mV |
+| Systematic offset | ff_cold | -0.56 mV | -0.38 mV |
+| Comparator area (comparator.area_um2) | | 5199 um2 | 5642 um2 |
+
+The latch window at ss_hot is still under the 2 ns of its row with the extracted comparators, and is left open.
