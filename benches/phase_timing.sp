@@ -33,7 +33,7 @@ xclk   clk_src 0 0 vddl vddl clk sky130_fd_sc_hd__inv_4
 * Phase generator and seven comparators
 * ------------------------------------------------------------------------------
 * The comparators are the drawn ones, extracted, so the lines carry their
-* trunks and the coupling between neighbouring trunks.
+* trunks, straps and shields.
 
 xpg    clk latch_en p1e p1eb p1 p1b p2 p2b pl vdd 0 phase_gen
 xcomp1 vinp vinn ref ref vaz vbn p1e p1eb p1 p1b p2 p2b pl t1 tb1 vddl 0 comparator

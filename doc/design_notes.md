@@ -79,3 +79,53 @@ P2B was driven by one 6/14 inverter from p2_req, sized for 280 um of reference p
 ## 12. Phase lines loaded by the drawn comparators
 
 The phase timing bench loaded the generator with one transistor of each switch's total gate width per comparator, and the leaves carried their wire-load estimates. Once the comparator was drawn and extracted, each phase line carried 36 to 52 fF of trunk and strap per comparator, and each trunk coupled about 14.5 fF to its neighbour. In the whole converter at ss_hot, P1E then fell 0.81 ns after CLK, P2 rose 2.33 ns after it and the latch window shrank to 1.05 ns against the 2.0 ns that the latch window row asks for (copy of the phase_timing deck with seven extracted comparators, one run at ss_hot). The timing bench now loads the generator with seven extracted comparators and with 25 fF of top-level wire on each line, which the top level also carries. The P1E, P1EB, P2 and PL drivers were resized for that load (P1E 8/16, P1EB 6/14, P2 10/22, PL 8/18), and the two L=0.25 stages of the clock delay went to L=0.3, because the faster P2 left PL only 44 ps ahead of P2's fall at ff_cold. The latch window is then 2.10 ns at ss_hot and 2.09 ns at ss_cold, and PL falls 75 ps ahead of P2 at ff_cold (`signoff sim signoff/wolvane.toml phase_timing --corner ss_hot,ss_cold,tt,ff_cold -j 4`).
+
+## 13. Coupling between the comparator's phase and bias trunks
+
+The supplies, the bias and the phases rise on metal3 trunks 0.8 um apart at both sides of the drawn comparator. As first drawn, the supplies ran innermost and the phase and bias trunks lay side by side beyond them, so each pair of neighbours coupled 14.5 to 17.6 fF over the cell's 159 um, and seven comparators share each line. With the extracted comparators the kickback row read 45.9 mV at tt against its limit of 10 mV, and 0.70 mV with only the P2B to PL capacitor deleted from the extracted netlist. PL's edge moved P2B and with it the reference gates of every sampler. The complementary phases also loaded each other's edges, and the latch window of the phase_timing bench at ss_hot was 1.03 ns.
+
+A supply trunk is now placed between every two signal trunks. The left side holds VSS, VAZ, VDD, VBN, VSS, P1, VDD and P1B from the axis outwards, and the right side VSS, P1E, VDD, P1EB, VSS, P2, VDD, P2B, VSS and PL. Every trunk is 0.3 um wide at the same pitch. Each cell-wide line is drawn to 10.3 um either side of the axis in its leaf and extended by the top cell to its own net's trunks only, so no line crosses the trunk of another signal. VAZ's line in each auto-zero block was moved to metal4, because on metal2 it lay 0.8 um from the inverted phase and 1.1 um from the next leaf's VBN or PL line. A VSS line on metal2 was added between P1 and P2B in the sampler.
+
+The couplings below are sums of the capacitors between each pair of nets in the netlist of `signoff extract signoff/comparator.toml comparator`, for one comparator.
+
+| Nets | Adjacent trunks | Shielded trunks |
+|---|---|---|
+| VAZ, VBN | 17.63 fF | 0.38 fF |
+| P1, P1B | 15.33 fF | 0.59 fF |
+| P1, VBN | 14.65 fF | 0.14 fF |
+| P1E, P1EB | 14.64 fF | 0.12 fF |
+| P2, P2B | 14.64 fF | 0.18 fF |
+| P2B, PL | 14.55 fF | 0.10 fF |
+| P1EB, P2 | 14.50 fF | 0.05 fF |
+| P1B, VAZ | 6.03 fF | 2.24 fF |
+| P1EB, VAZ | 3.61 fF | 1.61 fF |
+| P1, P2B | 1.75 fF | 0.00 fF |
+
+Every other coupling between two of P1E, P1EB, P1, P1B, P2, P2B, PL, VAZ, VBN, VINP, VINN, VRP and VRN is under 1 fF, except where a switch's gate meets its own source, or its well in the own-well pfets, together with the wiring around them in the sampler and the auto-zero blocks. These are P2B to VRN and VRP (4.4 fF each), P1B to VINN and VINP (3.8 fF), P2 to VRP and VRN (1.3 fF), P1 to VAZ (1.1 fF over both preamplifiers) and what remains of P1B and P1EB to VAZ in the table. They were left as drawn.
+
+The total capacitance of each line of one comparator in the same netlist is given in the following table.
+
+| Net | Adjacent trunks | Shielded trunks |
+|---|---|---|
+| P1E | 37.7 fF | 33.2 fF |
+| P1EB | 39.8 fF | 34.9 fF |
+| P1 | 51.8 fF | 45.9 fF |
+| P1B | 51.7 fF | 45.5 fF |
+| P2 | 40.4 fF | 36.3 fF |
+| P2B | 48.8 fF | 45.3 fF |
+| PL | 36.1 fF | 32.2 fF |
+| VAZ | 64.7 fF | 54.1 fF |
+| VBN | 49.9 fF | 43.7 fF |
+
+The converter's figures with seven extracted comparators and the comparator's own figures changed as follows. The offset is found as in note 9, to 0.06 mV, and its figures with adjacent trunks are those of note 9.
+
+| Figure | Corner | Adjacent trunks | Shielded trunks |
+|---|---|---|---|
+| Kickback (tap kick) | tt | 45.9 mV | 0.53 mV |
+| Latch window (phase_timing) | ss_hot | 1.03 ns | 1.47 ns |
+| Systematic offset | tt | -0.38 mV | -0.25 mV |
+| Systematic offset | ss_cold | -0.22 mV | -0.16 mV |
+| Systematic offset | ff_cold | -0.56 mV | -0.38 mV |
+| Comparator area (comparator.area_um2) | | 5199 um2 | 5642 um2 |
+
+The latch window at ss_hot is still under the 2 ns of its row with the extracted comparators, and is left open.
