@@ -113,3 +113,87 @@ first cut's 6 and 19 mV.
        widened to 50 mV, and a sample still not bracketed fails.
      - offset, decision and overload benches (benches/include/bisect.spice),
        model_mc when built
+
+2. Review of the first cut
+--------------------------
+
+A second review read the first cut, with its runs, and found D1 to D7. The
+table below holds each finding with its failing case as the review gave it,
+the fix taken and what covers it. Figures in the fix column name the run that
+made them. "Full run" is the whole sign-off run on the extracted comparator
+named in the README's results section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The outer reference gates (20/0.15 pfet, 5/0.15 nfet) measured
+       13.2 kOhm at tap 1 at ss_cold, and the trip points of comparators 1
+       and 7 moved by 15 mV at 0.85 V input common mode.
+     - serious
+     - Reference gates are 60/0.15 pfet with 15/0.15 nfet, 3.65 kOhm worst
+       over 0.8 to 1.0 V at ss_cold. The remaining trip error at 0.85 V comes
+       from the pin residue through the shared source (design notes, section
+       6). Full run: {D1_R} kOhm and {D1_TRIP} mV at ss_cold.
+     - Own rows tg_reference_resistance and outer_trip_common_mode at
+       ss_cold (ref_settling bench)
+   * - D2
+     - The ramp read transitions at the pins and the searches at the source,
+       3.6 mV apart at -150 mV at ss_cold.
+     - serious
+     - The ramp post reads the source columns and prints the gain loss
+       through the source and the equivalent differential input resistance
+       from the pins. Full run at tt: {D2_LOSS} % and {D2_RES} kOhm.
+     - Known-answer tests of the ramp post on source columns
+       (tests/test_post.py, tests/test_ramp.py); model_agreement when built
+   * - D3
+     - 74 CPU minutes on the schematic, 43 of them in the offset bench, and
+       extraction slows a run by about 1.5.
+     - serious
+     - The search alters the sources instead of resetting, starts 4 ns
+       earlier and takes six steps, with the gain taken from its own window
+       ends. On 14 fixed samples (``make offset-compare``) it gave the same
+       trip points as the previous search within one step (0.094 mV), and
+       both agreed within 0.023 mV at ten steps. Magic's extraction held 114
+       transistors against 42, which made runs 2.8 times slower, so the
+       benches take it with parallel fingers joined (layout/merge_fingers.py).
+     - doc/cpu_budget.md, from the full run
+   * - D4
+     - At tt the pins swing between 0.45 and 1.30 V at the phase edges, and
+       are still 8 to 13 mV off at the sampling instant.
+     - serious
+     - New bench pin_disturbance and own row pin_dip (225 mV, which keeps
+       the input pfets' drain junctions under 0.4 V forward). P1 is driven
+       ahead of P1B, so the input nfets cancel part of the pfets' charge
+       (427 to 237 mV at tt). Full run: {D4_DIP} mV worst at {D4_CORNER}.
+     - Own row pin_dip at every corner
+   * - D5
+     - A 400 mV step shifted the next trip point by 5.06 mV at ss_cold.
+     - minor
+     - The overload bench prints shift_400_mv. Full run: {D5} mV at
+       ss_cold. No row, as the review asked.
+     - Printed figure
+   * - D6
+     - The noise bench left the lone preamplifier unloaded, and its operating
+       point converged only by the transient fallback at ss_cold and ff_cold.
+     - minor
+     - The amplify copy is a whole comparator with LATCH_EN low, its noise is
+       referred by the measured gain, stored noise on the coupling capacitors
+       is added, and every corner converges by Newton (design notes, section
+       7). res_high_po gives 0.99999 of the thermal noise of its resistance
+       (tests/test_resistor_noise.py). Full run: {D6} mV at ss_hot_lowrc.
+     - Stretch row noise, still missed and listed in signoff/pending
+   * - D7
+     - T4 sat at 0.76 V from the operating point until 4.6 ns at ss_cold.
+     - minor
+     - The SR outputs are set by .ic, which gmin stepping cannot release
+       (design notes, section 8). New bench first_valid: the first conversion
+       after power-up and the first after LATCH_EN rises carry the right code
+       at every corner of the full run.
+     - Printed figures of the first_valid bench
