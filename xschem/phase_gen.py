@@ -57,13 +57,14 @@ group(["Clock input",
 group(["Clock delay",
        "The L=0.9 stage sets how long P2 stays on",
        "after CLK rises, which gives P2 about 0.5 ns",
-       "more of the period than P1 (P1 high 4.46 ns",
-       "at tt, 4.18 ns at ss_hot). The two L=0.25",
-       "stages that follow set how far PL falls",
-       "ahead of P2 (0.19 ns at tt, 0.13 ns at ff_cold)"],
+       "more of the period than P1. The two minimum",
+       "stages that follow set how far PL falls ahead",
+       "of P2 (0.11 ns at ff_cold). At L=0.25 they",
+       "started the track 0.1 ns later, which left",
+       "0.4 mV more input memory at ss_cold"],
       inv("clk_buf", "delay1", 0.42, 0.84, 0.9, 0.9)
-      + inv("delay1", "delay2", 0.42, 0.84, 0.25, 0.25)
-      + inv("delay2", "delay3", 0.42, 0.84, 0.25, 0.25))
+      + inv("delay1", "delay2", 0.42, 0.84)
+      + inv("delay2", "delay3", 0.42, 0.84))
 group(["Late clock",
        "Rises after the delay and falls with CLK.",
        "Series pfets are 4x the nfets to even",
@@ -108,7 +109,7 @@ group(["P1 request, active low",
        "3/0.15 n and 12/0.15 p drive about 35 fF"],
       nor(["p1e_req", "P1E"], "p1_req_b", 3.0, 12.0, "p1_stack"))
 group(["P1 and P1B drivers",
-       "P1B 12/28 drives 616 um of pfet gate and 40 fF",
+       "P1B 6/28 drives 672 um of pfet gate and 40 fF",
        "through two stages. P1 6/36 drives 168 um of",
        "nfet gate and 40 fF through three stages that are",
        "skewed for its rising edge, so P1 leads the fall",
@@ -116,11 +117,15 @@ group(["P1 and P1B drivers",
        "tie their wells to the pins, so their whole gate",
        "charge lands on the pins when P1B falls, and the",
        "input nfets turning on first cancel part of it.",
-       "With P1 30 ps behind P1B the pins dipped 427 mV",
-       "at tt, and the input memory was 4.7 mV at ss_cold"],
+       "The weak P1B pull-down spreads that charge over a",
+       "slower edge (0.43 ns at tt, 0.45 ns at ss_cold),",
+       "while the rise at the end of track stays fast.",
+       "A 12 um pull-down gave 0.23 ns and a 237 mV dip",
+       "at tt, 6 um gives 219 mV. A weaker one raises",
+       "the input memory at ss_cold (4.3 mV at 4 um)"],
       inv("p1_req_b", "p1_mid1", 2.5, 8.0) + inv("p1_mid1", "p1_mid2", 12.0, 11.0)
       + inv("p1_mid2", "P1", 6.0, 36.0)
-      + inv("p1_req_b", "p1b_mid", 3.5, 7.0) + inv("p1b_mid", "P1B", 12.0, 28.0))
+      + inv("p1_req_b", "p1b_mid", 3.5, 7.0) + inv("p1b_mid", "P1B", 6.0, 28.0))
 
 # enable latch
 latch = [fet("n", "LATCH_EN", "p1e_req", "en_store", 0.42),

@@ -49,10 +49,11 @@ T {2/0.15} 380 470 0 0 0.2 0.2 {}
 T {Clock delay
 The L=0.9 stage sets how long P2 stays on
 after CLK rises, which gives P2 about 0.5 ns
-more of the period than P1 (P1 high 4.46 ns
-at tt, 4.18 ns at ss_hot). The two L=0.25
-stages that follow set how far PL falls
-ahead of P2 (0.19 ns at tt, 0.13 ns at ff_cold)} 780 -300 0 0 0.25 0.25 {}
+more of the period than P1. The two minimum
+stages that follow set how far PL falls ahead
+of P2 (0.11 ns at ff_cold). At L=0.25 they
+started the track 0.1 ns later, which left
+0.4 mV more input memory at ss_cold} 780 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 60 0 0 {name=MN3 L=0.9 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 30 0 0 {name=l17 lab=delay1}
 C {devices/lab_pin.sym} 820 60 0 0 {name=l18 lab=clk_buf}
@@ -65,30 +66,30 @@ C {devices/lab_pin.sym} 820 200 0 0 {name=l22 lab=clk_buf}
 C {devices/lab_pin.sym} 860 170 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 860 200 0 0 {name=l24 lab=VDD}
 T {0.84/0.9} 900 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 340 0 0 {name=MN4 L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 340 0 0 {name=MN4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 310 0 0 {name=l25 lab=delay2}
 C {devices/lab_pin.sym} 820 340 0 0 {name=l26 lab=delay1}
 C {devices/lab_pin.sym} 860 370 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 860 340 0 0 {name=l28 lab=VSS}
-T {0.42/0.25} 900 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 480 0 0 {name=MP4 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.42/0.15} 900 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 480 0 0 {name=MP4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 510 0 0 {name=l29 lab=delay2}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l30 lab=delay1}
 C {devices/lab_pin.sym} 860 450 0 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 860 480 0 0 {name=l32 lab=VDD}
-T {0.84/0.25} 900 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 620 0 0 {name=MN5 L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.84/0.15} 900 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 620 0 0 {name=MN5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 590 0 0 {name=l33 lab=delay3}
 C {devices/lab_pin.sym} 820 620 0 0 {name=l34 lab=delay2}
 C {devices/lab_pin.sym} 860 650 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 860 620 0 0 {name=l36 lab=VSS}
-T {0.42/0.25} 900 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 760 0 0 {name=MP5 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.42/0.15} 900 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 760 0 0 {name=MP5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 790 0 0 {name=l37 lab=delay3}
 C {devices/lab_pin.sym} 820 760 0 0 {name=l38 lab=delay2}
 C {devices/lab_pin.sym} 860 730 0 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 860 760 0 0 {name=l40 lab=VDD}
-T {0.84/0.25} 900 750 0 0 0.2 0.2 {}
+T {0.84/0.15} 900 750 0 0 0.2 0.2 {}
 T {Late clock
 Rises after the delay and falls with CLK.
 Series pfets are 4x the nfets to even
@@ -310,7 +311,7 @@ C {devices/lab_pin.sym} 3980 510 0 0 {name=l167 lab=VSS}
 C {devices/lab_pin.sym} 3980 480 0 0 {name=l168 lab=VSS}
 T {3/0.15} 4020 470 0 0 0.2 0.2 {}
 T {P1 and P1B drivers
-P1B 12/28 drives 616 um of pfet gate and 40 fF
+P1B 6/28 drives 672 um of pfet gate and 40 fF
 through two stages. P1 6/36 drives 168 um of
 nfet gate and 40 fF through three stages that are
 skewed for its rising edge, so P1 leads the fall
@@ -318,8 +319,12 @@ of P1B at the start of track. The input pfets
 tie their wells to the pins, so their whole gate
 charge lands on the pins when P1B falls, and the
 input nfets turning on first cancel part of it.
-With P1 30 ps behind P1B the pins dipped 427 mV
-at tt, and the input memory was 4.7 mV at ss_cold} 4420 -300 0 0 0.25 0.25 {}
+The weak P1B pull-down spreads that charge over a
+slower edge (0.43 ns at tt, 0.45 ns at ss_cold),
+while the rise at the end of track stays fast.
+A 12 um pull-down gave 0.23 ns and a 237 mV dip
+at tt, 6 um gives 219 mV. A weaker one raises
+the input memory at ss_cold (4.3 mV at 4 um)} 4420 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4480 60 0 0 {name=MN22 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 30 0 0 {name=l169 lab=p1_mid1}
 C {devices/lab_pin.sym} 4460 60 0 0 {name=l170 lab=p1_req_b}
@@ -368,12 +373,12 @@ C {devices/lab_pin.sym} 4460 1040 0 0 {name=l198 lab=p1_req_b}
 C {devices/lab_pin.sym} 4500 1010 0 0 {name=l199 lab=VDD}
 C {devices/lab_pin.sym} 4500 1040 0 0 {name=l200 lab=VDD}
 T {7/0.15} 4540 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4480 1180 0 0 {name=MN26 L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4480 1180 0 0 {name=MN26 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 1150 0 0 {name=l201 lab=P1B}
 C {devices/lab_pin.sym} 4460 1180 0 0 {name=l202 lab=p1b_mid}
 C {devices/lab_pin.sym} 4500 1210 0 0 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} 4500 1180 0 0 {name=l204 lab=VSS}
-T {12/0.15} 4540 1170 0 0 0.2 0.2 {}
+T {6/0.15} 4540 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4480 1320 0 0 {name=MP26 L=0.15 W=28 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 1350 0 0 {name=l205 lab=P1B}
 C {devices/lab_pin.sym} 4460 1320 0 0 {name=l206 lab=p1b_mid}

@@ -45,3 +45,18 @@ The gates are now 60/15 (3.6 kOhm worst over 0.8 to 1.0 V at ss_cold), which rem
 ## 7. Slow P2B edges after the reference gates grew
 
 P2B was driven by one 6/14 inverter from p2_req, sized for 280 um of reference pfet gate. With the reference gates at 60/0.15 it drives 840 um, and its edges were 0.83 and 0.72 ns (rise and fall) at ss_hot and 0.85 and 0.55 ns at ss_cold, against 0.23 to 0.36 ns for P1B. A larger single stage (12/28 or 15/35) fixed the edges but loaded p2_req, which delayed the fall of P2 and with it the whole track phase, so P1 lost up to 75 ps at ss_cold. P2B now has a chain of its own from p2_req (1/2, 4/9, 15/35), which loads p2_req less than the old stage did. Its edges are 0.34 and 0.30 ns at ss_hot and 0.35 and 0.23 ns at ss_cold, and P1 gained about 45 ps at every slow corner (4.31 ns at ss_hot). The generator's power in the phase timing bench rose from 1.04 to 1.07 mW at tt. The trip error of the outer comparators at ss_cold (ref_settling) stayed at 13.48 mV.
+
+## 8. Input pin dip at the start of track
+
+With P1 driven ahead of P1B, the largest fall of an input pin below its source was 237 mV at tt, 269 mV at ss_hot and ss_hot_lowrc, 327 mV at ss_cold and 291 mV at ff_cold, against the 225 mV of the project's row pin_dip. The dip comes at the fall of P1B, when the seven 40/0.15 input pfets on each pin draw their gate charge from the pin through their pin-tied wells. The input nfets cancel part of it only where they turn on, and at ss, 1.62 V and -20 C they barely conduct at 0.9 V, so the dip is largest there. By estimate the pin loses the charge through its 1 kOhm with a time constant near 0.5 ns, so an edge must be about that slow before it helps.
+
+A slower P1B fall raises the input memory at ss_cold, which was already 3.56 mV against the 3 mV of the row input_memory before this change. Starting the track 0.1 ns earlier lowered the memory to 3.19 mV, and ending it 0.11 ns later as well (P1E falling later) left it at 3.19 mV (scratch copies), so the memory is set near the start of track rather than by its length. A slower P1 rise (36 to 12 um pfet, scratch copy) let P1B lead and raised the dip to 405 mV at tt. Delaying P1B by 0.1 ns without slowing it (scratch copy) left the dip unchanged. The table gives the three attempts kept as records, each run with the project's benches at every corner.
+
+| Generator | tt | ss_hot | ss_hot_lowrc | ss_cold | ff_cold | Memory at ss_cold |
+|---|---|---|---|---|---|---|
+| before this note (12 um P1B pull-down) | 237.5 | 269.1 | 269.4 | 326.5 | 291.2 | 3.56 mV |
+| 2 um P1B pull-down | 173.3 | 138.0 | 137.0 | 182.6 | 234.6 | 6.64 mV, 2 errors |
+| P1B pre-ramp by an own-well clamp from CLK rise | 205.4 | 161.0 | 163.1 | 242.6 | 242.3 | 4.31 mV |
+| short clock delay stages, 6 um P1B pull-down | 219.0 | 218.6 | 219.6 | 275.8 | 286.3 | 3.56 mV |
+
+The dips are in mV. The pre-ramp also raised the input-pfet drain junction's forward bias from 376 to 515 mV at ff_cold, because the pins dip while the reference gates still hold the drains at the taps. The generator keeps the last row, which meets pin_dip at tt, ss_hot and ss_hot_lowrc and leaves the input memory where it was. The row stays missed at ss_cold and ff_cold, and the fix has to come from the sampler. A scratch copy of the sampler with a 20/0.15 pfet beside each input pfet, source and drain on the pin in the same well and gate on P1, gave dips of 91, 139 and 113 mV at tt, ss_cold and ff_cold with the 12 um P1B pull-down, and an input memory of 3.94 mV at ss_cold. It also adds 280 um of pfet gate to the P1 line.
