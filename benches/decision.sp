@@ -30,7 +30,7 @@ foreach side -1 1
   alterparam vfirst = $&vf
   alterparam vtest = $&vt
   reset
-  tran 50p 19.9n
+  tran 50p 24.9n
   if $side lt 0
     wrdata decision_fall.txt v(xadc.pl) v(t4)
   else

@@ -39,7 +39,7 @@ foreach side -1 1
   alterparam vfirst = $&vf
   alterparam vtest = $&vt
   reset
-  tran 50p 19.9n
+  tran 50p 24.9n
   let output = v(t4)
   let level = output[length(output) - 1]
   let half = v(vdd)[0] / 2

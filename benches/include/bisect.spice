@@ -19,7 +19,10 @@
 *
 * The circuit sits at its operating point until CLK first falls, so the clock
 * and the input step are moved 4 ns earlier, which saves a fifth of a trial.
-* Conversion 1 is read 0.1 ns before its period ends. Conversion 0 starts
+* Conversion 1 is read 0.1 ns before the falling CLK edge after its sample,
+* where the encoder captures it. Read just before CLK rose, as first written,
+* it came 1.1 ns after PL at ss_hot with the drawn comparators, before a
+* decision near the trip point was made. Conversion 0 starts
 * from the operating point and differs from it by up to 0.7 mV at ss_cold, so
 * it is not used. The largest step stays at 50 ps, because 100 ps moved the
 * trip point by 0.26 mV.
@@ -66,7 +69,7 @@ let clock_period = clock[6]
 alter @vclk[pulse] = [ $&clock_low $&clock_high $&clock_delay $&clock_rise $&clock_fall $&clock_width $&clock_period ]
 let step_start = wave_p[2] - advance
 let step_end = wave_p[4] - advance
-let read_at = clock[2] + 1.5 * clock[6] - 0.1n - advance
+let read_at = clock[2] + 2 * clock[6] - 0.1n - advance
 
 dowhile $finished = 0
 
