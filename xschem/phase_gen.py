@@ -112,7 +112,7 @@ group(["P1 request, active low",
        "3/0.15 n and 12/0.15 p drive about 35 fF"],
       nor(["p1e_req", "P1E"], "p1_req_b", 3.0, 12.0, "p1_stack"))
 group(["P1 and P1B drivers",
-       "P1B 6/28 drives 672 um of pfet gate and 40 fF",
+       "P1B 12/28 drives 672 um of pfet gate and 40 fF",
        "through two stages. P1 6/36 drives 168 um of",
        "nfet gate and 40 fF through three stages that are",
        "skewed for its rising edge, so P1 leads the fall",
@@ -120,15 +120,12 @@ group(["P1 and P1B drivers",
        "tie their wells to the pins, so their whole gate",
        "charge lands on the pins when P1B falls, and the",
        "input nfets turning on first cancel part of it.",
-       "The weak P1B pull-down spreads that charge over a",
-       "slower edge (0.43 ns at tt, 0.45 ns at ss_cold),",
-       "while the rise at the end of track stays fast.",
-       "A 12 um pull-down gave 0.23 ns and a 237 mV dip",
-       "at tt, 6 um gives 219 mV. A weaker one raises",
-       "the input memory at ss_cold (4.3 mV at 4 um)"],
+       "A 6 um pull-down, slower, cut the dip but left",
+       "3.19 mV of input memory at ss_cold with the",
+       "drawn comparators, against 2.81 mV at 12 um"],
       inv("p1_req_b", "p1_mid1", 2.5, 8.0) + inv("p1_mid1", "p1_mid2", 12.0, 11.0)
       + inv("p1_mid2", "P1", 6.0, 36.0)
-      + inv("p1_req_b", "p1b_mid", 3.5, 7.0) + inv("p1b_mid", "P1B", 6.0, 28.0))
+      + inv("p1_req_b", "p1b_mid", 3.5, 7.0) + inv("p1b_mid", "P1B", 12.0, 28.0))
 
 # enable latch
 latch = [fet("n", "LATCH_EN", "p1e_req", "en_store", 0.42),

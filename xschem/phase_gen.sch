@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 3980 510 0 0 {name=l167 lab=VSS}
 C {devices/lab_pin.sym} 3980 480 0 0 {name=l168 lab=VSS}
 T {3/0.15} 4020 470 0 0 0.2 0.2 {}
 T {P1 and P1B drivers
-P1B 6/28 drives 672 um of pfet gate and 40 fF
+P1B 12/28 drives 672 um of pfet gate and 40 fF
 through two stages. P1 6/36 drives 168 um of
 nfet gate and 40 fF through three stages that are
 skewed for its rising edge, so P1 leads the fall
@@ -322,12 +322,9 @@ of P1B at the start of track. The input pfets
 tie their wells to the pins, so their whole gate
 charge lands on the pins when P1B falls, and the
 input nfets turning on first cancel part of it.
-The weak P1B pull-down spreads that charge over a
-slower edge (0.43 ns at tt, 0.45 ns at ss_cold),
-while the rise at the end of track stays fast.
-A 12 um pull-down gave 0.23 ns and a 237 mV dip
-at tt, 6 um gives 219 mV. A weaker one raises
-the input memory at ss_cold (4.3 mV at 4 um)} 4420 -300 0 0 0.25 0.25 {}
+A 6 um pull-down, slower, cut the dip but left
+3.19 mV of input memory at ss_cold with the
+drawn comparators, against 2.81 mV at 12 um} 4420 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4480 60 0 0 {name=MN22 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 30 0 0 {name=l169 lab=p1_mid1}
 C {devices/lab_pin.sym} 4460 60 0 0 {name=l170 lab=p1_req_b}
@@ -376,12 +373,12 @@ C {devices/lab_pin.sym} 4460 1040 0 0 {name=l198 lab=p1_req_b}
 C {devices/lab_pin.sym} 4500 1010 0 0 {name=l199 lab=VDD}
 C {devices/lab_pin.sym} 4500 1040 0 0 {name=l200 lab=VDD}
 T {7/0.15} 4540 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4480 1180 0 0 {name=MN26 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4480 1180 0 0 {name=MN26 L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 1150 0 0 {name=l201 lab=P1B}
 C {devices/lab_pin.sym} 4460 1180 0 0 {name=l202 lab=p1b_mid}
 C {devices/lab_pin.sym} 4500 1210 0 0 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} 4500 1180 0 0 {name=l204 lab=VSS}
-T {6/0.15} 4540 1170 0 0 0.2 0.2 {}
+T {12/0.15} 4540 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4480 1320 0 0 {name=MP26 L=0.15 W=28 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 1350 0 0 {name=l205 lab=P1B}
 C {devices/lab_pin.sym} 4460 1320 0 0 {name=l206 lab=p1b_mid}

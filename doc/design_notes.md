@@ -146,3 +146,5 @@ A slower P1B fall raises the input memory at ss_cold, which was already 3.56 mV 
 The dips are in mV. The pre-ramp also raised the input-pfet drain junction's forward bias from 376 to 515 mV at ff_cold, because the pins dip while the reference gates still hold the drains at the taps. The generator keeps the last row, which meets pin_dip at tt, ss_hot and ss_hot_lowrc and leaves the input memory where it was. The row stays missed at ss_cold and ff_cold, and the fix has to come from the sampler. A scratch copy of the sampler with a 20/0.15 pfet beside each input pfet, source and drain on the pin in the same well and gate on P1, gave dips of 91, 139 and 113 mV at tt, ss_cold and ff_cold with the 12 um P1B pull-down, and an input memory of 3.94 mV at ss_cold. It also adds 280 um of pfet gate to the P1 line.
 
 The figures in the table were taken on the schematic comparator, with the phase lines loaded by lumped gates as the timing bench had them then. With the drawn comparators and the resized drivers of section 12 the dip is larger, and the results in the README give it.
+
+With the drawn comparators the 6 um pull-down left an input memory of 3.19 mV at ss_cold against the row's 3 mV, and 12 um left 2.81 mV with a dip of 381 mV at ss_cold (`signoff sim signoff/wolvane.toml overload pin_disturbance --corner ss_cold,ff_cold -j 4`). The generator is back at 12 um, since the memory guards the overload_recovery row of the specification, and pin_dip stays listed in signoff/pending.
