@@ -148,3 +148,7 @@ The dips are in mV. The pre-ramp also raised the input-pfet drain junction's for
 The figures in the table were taken on the schematic comparator, with the phase lines loaded by lumped gates as the timing bench had them then. With the drawn comparators and the resized drivers of section 12 the dip is larger, and the results in the README give it.
 
 With the drawn comparators the 6 um pull-down left an input memory of 3.19 mV at ss_cold against the row's 3 mV, and 12 um left 2.81 mV with a dip of 381 mV at ss_cold (`signoff sim signoff/wolvane.toml overload pin_disturbance --corner ss_cold,ff_cold -j 4`). The generator is back at 12 um, since the memory guards the overload_recovery row of the specification, and pin_dip stays listed in signoff/pending.
+
+## 15. Searches that read before the decision
+
+The trip searches read conversion 1 just before CLK rose, which on the schematic came 2.4 ns after PL. With the drawn comparators PL rose 1.1 ns before that read at ss_hot, and a decision near the trip point was not yet made, so the searches read the previous conversion's output. That showed as input memory of 3.6 to 5.8 mV at the hot corners, one wrong decision of the overload_recovery row at ss_hot_lowrc, and a decision bench whose output never crossed within its transient. Every search, the decision bench and the overload recovery now read at the falling CLK edge after the sample, where the encoder captures the code. The memory is then 0.94 mV at ss_hot and ss_hot_lowrc with no wrong decision, and the decision time 1.90 ns at ss_cold (`signoff sim signoff/wolvane.toml overload decision --corner ss_hot,ss_hot_lowrc,ss_cold -j 3`).
