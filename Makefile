@@ -93,11 +93,12 @@ ramp: all
 # The crossings of the ranges, outside CI. doc/crossings.md holds what
 # signoff printed, under a header naming the run.
 
+JOBS             ?= 2
 CROSSING_CORNERS := ss_cold_lowrc,ff_hot_1v62_lowrc,ff_hot_1v62_highrc,ff_hot_1v98_highrc,$\
                     sf_cold_1v62,sf_hot_1v62,fs_cold_1v62,fs_hot_1v62,tt_1v62,tt_1v98
 CROSSING_BENCHES := tg_resistance phase_timing kickback decision overload
-CROSSING_RUNS    := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 ; \
-                    signoff sim crossings/crossings.toml ref_settling --corner ss_cold,ss_cold_lowrc -j 2
+CROSSING_RUNS    := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) ; \
+                    signoff sim crossings/crossings.toml ref_settling --corner ss_cold,ss_cold_lowrc -j $(JOBS)
 
 crossings: all
 	{ echo "# Wolvane crossing runs"; echo; \
