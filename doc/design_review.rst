@@ -121,7 +121,8 @@ A second review read the first cut, with its runs, and found D1 to D7. The
 table below holds each finding with its failing case as the review gave it,
 the fix taken and what covers it. Figures in the fix column name the run that
 made them. "Full run" is the whole sign-off run on the extracted comparator
-named in the README's results section.
+at commit 6b3b452 (``signoff run signoff/wolvane.toml -j 8`` in a clean
+clone), which the README's results section also gives.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +141,7 @@ named in the README's results section.
      - Reference gates are 60/0.15 pfet with 15/0.15 nfet, 3.65 kOhm worst
        over 0.8 to 1.0 V at ss_cold. The remaining trip error at 0.85 V comes
        from the pin residue through the shared source (design notes, section
-       6). Full run: {D1_R} kOhm and {D1_TRIP} mV at ss_cold.
+       6). Full run: 3.65 kOhm and 11.06 mV at ss_cold.
      - Own rows tg_reference_resistance and outer_trip_common_mode at
        ss_cold (ref_settling bench)
    * - D2
@@ -149,7 +150,8 @@ named in the README's results section.
      - serious
      - The ramp post reads the source columns and prints the gain loss
        through the source and the equivalent differential input resistance
-       from the pins. Full run at tt: {D2_LOSS} % and {D2_RES} kOhm.
+       from the pins. Full run at tt: 2.87 % and 67.7 kOhm, at worst 5.62 %
+       and 33.6 kOhm at ss_cold.
      - Known-answer tests of the ramp post on source columns
        (tests/test_post.py, tests/test_ramp.py); model_agreement when built
    * - D3
@@ -163,6 +165,7 @@ named in the README's results section.
        both agreed within 0.023 mV at ten steps. Magic's extraction held 114
        transistors against 42, which made runs 2.8 times slower, so the
        benches take it with parallel fingers joined (layout/merge_fingers.py).
+       The full run took 81 CPU minutes with the layout's configuration.
      - doc/cpu_budget.md, from the full run
    * - D4
      - At tt the pins swing between 0.45 and 1.30 V at the phase edges, and
@@ -171,12 +174,16 @@ named in the README's results section.
      - New bench pin_disturbance and own row pin_dip (225 mV, which keeps
        the input pfets' drain junctions under 0.4 V forward). P1 is driven
        ahead of P1B, so the input nfets cancel part of the pfets' charge
-       (427 to 237 mV at tt). Full run: {D4_DIP} mV worst at {D4_CORNER}.
+       (427 to 237 mV at tt on the schematic). A slower P1B fall cut the dip
+       further but raised the input memory above its row at ss_cold, so it
+       was not kept. Full run: 307 to 381 mV (worst ss_cold), with 1.0 to
+       8.1 mV common-mode and 4.1 to 5.3 mV differential residue at the
+       sampling instant. The row is missed and listed in signoff/pending.
      - Own row pin_dip at every corner
    * - D5
      - A 400 mV step shifted the next trip point by 5.06 mV at ss_cold.
      - minor
-     - The overload bench prints shift_400_mv. Full run: {D5} mV at
+     - The overload bench prints shift_400_mv. Full run: 6.64 mV at
        ss_cold. No row, as the review asked.
      - Printed figure
    * - D6
@@ -187,7 +194,7 @@ named in the README's results section.
        referred by the measured gain, stored noise on the coupling capacitors
        is added, and every corner converges by Newton (design notes, section
        7). res_high_po gives 0.99999 of the thermal noise of its resistance
-       (tests/test_resistor_noise.py). Full run: {D6} mV at ss_hot_lowrc.
+       (tests/test_resistor_noise.py). Full run: 1.070 mV at ss_hot_lowrc.
      - Stretch row noise, still missed and listed in signoff/pending
    * - D7
      - T4 sat at 0.76 V from the operating point until 4.6 ns at ss_cold.
@@ -195,5 +202,7 @@ named in the README's results section.
      - The SR outputs are set by .ic, which gmin stepping cannot release
        (design notes, section 8). New bench first_valid: the first conversion
        after power-up and the first after LATCH_EN rises carry the right code
-       at every corner of the full run.
+       at tt and ss_cold (``signoff sim signoff/wolvane.toml first_valid
+       --corner tt,ss_cold``, extracted comparator). The bench has no row, so
+       the full run does not run it.
      - Printed figures of the first_valid bench
