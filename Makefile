@@ -88,7 +88,7 @@ RAMP_RUN := build/signoff/wolvane.sim.ramp/spec/ramp/tt
 ramp: all
 	signoff sim signoff/wolvane.toml ramp --corner tt
 	$(PYTHON) -m wolvane.plot $(RAMP_RUN)/ramp.txt --png doc/ramp_tt.png --vdd 1.8 \
-	  --title "ramp at tt, 1.8 V, 27 C, 100 MS/s, schematic"
+	  --title "ramp at tt, 1.8 V, 27 C, 100 MS/s, extracted comparator"
 
 # The crossings of the ranges, outside CI. doc/crossings.md holds what
 # signoff printed, under a header naming the run.
