@@ -85,7 +85,7 @@ layout-plot: build/layout/comparator.gds
 
 RAMP_RUN := build/signoff/wolvane.sim.ramp/spec/ramp/tt
 
-ramp: all
+ramp: all extract
 	signoff sim signoff/wolvane.toml ramp --corner tt
 	$(PYTHON) -m wolvane.plot $(RAMP_RUN)/ramp.txt --png doc/ramp_tt.png --vdd 1.8 \
 	  --title "ramp at tt, 1.8 V, 27 C, 100 MS/s, extracted comparator"
@@ -100,7 +100,7 @@ CROSSING_BENCHES := tg_resistance phase_timing kickback decision overload
 CROSSING_RUNS    := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) ; \
                     signoff sim crossings/crossings.toml ref_settling --corner ss_cold,ss_cold_lowrc -j $(JOBS)
 
-crossings: all
+crossings: all extract
 	{ echo "# Wolvane crossing runs"; echo; \
 	  echo "Written by \`make crossings\` on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)" \
 	       "($$(git status --porcelain | grep -q . && echo 'with uncommitted changes' || echo 'clean tree'))."; \
