@@ -152,3 +152,7 @@ With the drawn comparators the 6 um pull-down left an input memory of 3.19 mV at
 ## 15. Searches that read before the decision
 
 The trip searches read conversion 1 just before CLK rose, which on the schematic came 2.4 ns after PL. With the drawn comparators PL rose 1.1 ns before that read at ss_hot, and a decision near the trip point was not yet made, so the searches read the previous conversion's output. That showed as input memory of 3.6 to 5.8 mV at the hot corners, one wrong decision of the overload_recovery row at ss_hot_lowrc, and a decision bench whose output never crossed within its transient. Every search, the decision bench and the overload recovery now read at the falling CLK edge after the sample, where the encoder captures the code. The memory is then 0.94 mV at ss_hot and ss_hot_lowrc with no wrong decision, and the decision time 1.90 ns at ss_cold (`signoff sim signoff/wolvane.toml overload decision --corner ss_hot,ss_hot_lowrc,ss_cold -j 3`).
+
+## 16. Power with the drawn comparators
+
+The ramp at tt read 2.98 mW on the schematic of the first cut and 4.02 mW with the drawn comparators (whole run at 6b3b452), against the specification's 3.6 mW. The phase generator alone takes 1.61 mW at tt (phase_timing, same run), against 1.04 mW with the lumped gate loads that its bench had before. The rise comes from the wire of the drawn trunks and straps (250 to 350 fF a line with seven comparators), from the larger drivers that the latch window needed (section 12), and from the reference gates that grew to 60/0.15 for the outer taps. No attempt at the power has been made yet. The candidates are shorter trunks (the comparator is 159 um tall), a lower swing for the reference gates' P2B, and the preamplifiers' static current, which the offset and decision rows bound.
