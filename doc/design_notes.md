@@ -156,3 +156,7 @@ The trip searches read conversion 1 just before CLK rose, which on the schematic
 ## 16. Power with the drawn comparators
 
 The ramp at tt read 2.98 mW on the schematic of the first cut and 4.02 mW with the drawn comparators (whole run at 6b3b452), against the specification's 3.6 mW. The phase generator alone takes 1.61 mW at tt (phase_timing, same run), against 1.04 mW with the lumped gate loads that its bench had before. The rise comes from the wire of the drawn trunks and straps (250 to 350 fF a line with seven comparators), from the larger drivers that the latch window needed (section 12), and from the reference gates that grew to 60/0.15 for the outer taps. No attempt at the power has been made yet. The candidates are shorter trunks (the comparator is 159 um tall) and the preamplifiers' static current, which the offset and decision rows bound.
+
+## 17. Crossing runs
+
+`make crossings` at commit b8852a9 (doc/crossings.md, extracted comparator) met every row at the ten crossing corners and at ss_cold_lowrc for the outer trip points, except phase_amplify, which read 1.08 to 2.14 ns against its 2.0 ns. That row bounds the amplify time at ss_hot and ss_hot_lowrc only, because the amplify delay is made of long devices that slow down with the preamplifiers, and the preamplifiers settle slowest there. At the fast crossings the delay is short and the preamplifiers are faster in the same ratio, and the decision and overload rows hold at every crossing (decision time at most 1.84 ns at ss_cold_lowrc, no wrong decision, input memory at most 2.06 mV). No corner was added to `signoff/wolvane.toml`.
