@@ -159,4 +159,4 @@ The ramp at tt read 2.98 mW on the schematic of the first cut and 4.02 mW with t
 
 ## 17. Crossing runs
 
-`make crossings` at commit b8852a9 (doc/crossings.md, extracted comparator) met every row at the ten crossing corners and at ss_cold_lowrc for the outer trip points, except phase_amplify, which read 1.08 to 2.14 ns against its 2.0 ns. That row bounds the amplify time at ss_hot and ss_hot_lowrc only, because the amplify delay is made of long devices that slow down with the preamplifiers, and the preamplifiers settle slowest there. At the fast crossings the delay is short and the preamplifiers are faster in the same ratio, and the decision and overload rows hold at every crossing (decision time at most 1.84 ns at ss_cold_lowrc, no wrong decision, input memory at most 2.06 mV). No corner was added to `signoff/wolvane.toml`.
+`make crossings` at commit b8852a9 (doc/crossings.md, extracted comparator) met every row at the ten crossing corners and at ss_cold_lowrc for the outer trip points, except phase_amplify, which read 1.08 to 2.14 ns against its 2.0 ns. That row bounds the amplify time at ss_hot and ss_hot_lowrc only, because the amplify delay is made of long devices that slow down with the preamplifiers, and the preamplifiers settle slowest there. At the fast crossings the delay is short and the preamplifiers are faster too, and the decision and overload rows hold at every crossing (decision time at most 1.84 ns at ss_cold_lowrc, no wrong decision, input memory at most 2.06 mV). No corner was added to `signoff/wolvane.toml`.
