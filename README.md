@@ -84,7 +84,7 @@ The drawn comparator passes `signoff run signoff/comparator.toml` (SIGNOFF PASS 
 
 ![Comparator layout](doc/comparator_layout.png)
 
-The typical ramp below was made by `make ramp` at commit b8852a9 (extracted comparator, tt, 1.8 V, 27 C, 100 MS/s). Every code holds 24 to 26 of the 200 conversions.
+The typical ramp below was made by `make ramp` at commit a779217 (extracted comparator, tt, 1.8 V, 27 C, 100 MS/s). Every code holds 24 to 26 of the 200 conversions.
 
 ![Ramp at tt](doc/ramp_tt.png)
 
