@@ -128,7 +128,7 @@ The converter's figures with seven extracted comparators and the comparator's ow
 | Systematic offset | ff_cold | -0.56 mV | -0.38 mV |
 | Comparator area (comparator.area_um2) | | 5199 um2 | 5642 um2 |
 
-The latch window at ss_hot is still under the 2 ns of its row with the extracted comparators, and is left open.
+The latch window figures in the table were taken with the phase generator as it was before section 12. With the resized drivers and the shielded trunks together the latch window is 2.10 ns at ss_hot_lowrc, its worst corner, in the whole run at 6b3b452.
 
 ## 14. Input pin dip at the start of track
 
