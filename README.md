@@ -32,7 +32,7 @@ The blocks are listed in the table below. Leaf cells are xschem schematics under
 
 ## 2. Results
 
-The figures below come from the whole sign-off run at commit 6b3b452 (`signoff run signoff/wolvane.toml -j 8` in a clean clone, 12 min 14 s on 8 cores, 81 CPU minutes with the layout's own configuration). Every bench ran the drawn comparator, extracted by Magic through `signoff extract` with its parallel fingers joined, while the ladder, the bias and the phase generator are still schematics with estimated wire loads at the top level. signoff prints such rows as "met on the schematic", because those three cells are not drawn. The worst corner is given. Benches drive the inputs through 1 kOhm, the references through 10 Ohm and CLK through a kit inverter, and load T1..T7 with a kit inverter input. Transition levels are referred to the source voltage behind the 1 kOhm.
+The figures below come from the whole sign-off run at commit 6b3b452 (`signoff run signoff/wolvane.toml -j 8` in a clean clone, 12 min 14 s on 8 cores, 81 CPU minutes with the layout's own configuration). Every bench ran the drawn comparator, extracted by Magic through `signoff extract` with its parallel fingers joined, while the ladder, the bias and the phase generator are still schematics with estimated wire loads at the top level. signoff prints these rows as "met on the schematic" and notes that the ladder, the bias, the phase generator and the kit cells of the benches were simulated with no layout extracted. The worst corner is given. Benches drive the inputs through 1 kOhm, the references through 10 Ohm and CLK through a kit inverter, and load T1..T7 with a kit inverter input. Transition levels are referred to the source voltage behind the 1 kOhm.
 
 | Row | Figure | Limit | Worst corner | Source |
 |---|---|---|---|---|
