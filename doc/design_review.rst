@@ -160,7 +160,8 @@ clone), which the README's results section also gives.
      - serious
      - The search alters the sources instead of resetting, starts 4 ns
        earlier and takes six steps, with the gain taken from its own window
-       ends. On 14 fixed samples (``make offset-compare``) it gave the same
+       ends. On 14 fixed samples of the schematic comparator (``make
+       offset-compare``, at ss_hot_lowrc and ss_cold) it gave the same
        trip points as the previous search within one step (0.094 mV), and
        both agreed within 0.023 mV at ten steps. Magic's extraction held 114
        transistors against 42, which made runs 2.8 times slower, so the

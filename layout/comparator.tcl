@@ -7,7 +7,9 @@
 # Device sizes
 # ------------------------------------------------------------------------------
 # Each entry is a unit as drawn: finger width w, length l and finger count nf.
-# A device drawn as several units lists its units in the placement below.
+# A device drawn as several units lists its units in the placement below. The
+# totals are the leaf schematics' sizes, whose reasons are given there, and LVS
+# holds the two to within 1%.
 
 array set size {
     sampler_in_n   {w 5.0  l 0.15 nf 2}

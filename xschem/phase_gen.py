@@ -79,14 +79,14 @@ group(["P2 request",
        "2/0.15 n and 8/0.15 p drive about 30 fF"],
       nor(["clk_late", "P1"], "p2_req", 2.0, 8.0, "p2_stack"))
 group(["P2 and P2B drivers",
-       "P2 10/22 drives 210 um of nfet gate and about",
-       "450 fF of drawn trunk and top-level wire.",
-       "P2B 15/35 drives 840 um of pfet gate and 40 fF",
+       "P2 10/22 drives 210 um of nfet gate and 280 fF",
+       "of drawn trunk and top-level wire.",
+       "P2B 15/35 drives 840 um of pfet gate and 340 fF",
        "through three stages of its own. The single 6/14",
        "stage sized for 280 um gave 0.85 ns edges at",
        "ss_cold, and a larger one there loaded p2_req",
-       "and shortened P1. P2B edges are 0.22 to 0.35 ns",
-       "at the ss corners"],
+       "and shortened P1. P2B edges are 0.26 to 0.44 ns",
+       "at ss_hot and ss_cold (extracted comparators)"],
       inv("p2_req", "p2_mid", 2.0, 4.0) + inv("p2_mid", "P2", 10.0, 22.0)
       + inv("p2_req", "p2b_mid1", 1.0, 2.0) + inv("p2b_mid1", "p2b_mid2", 4.0, 9.0)
       + inv("p2b_mid2", "P2B", 15.0, 35.0))
@@ -98,7 +98,7 @@ group(["P1E request",
        "3/0.15 n and 12/0.15 p drive the P1EB stage"],
       nor(["clk_b", "P2"], "p1e_req", 3.0, 12.0, "p1e_stack"))
 group(["P1E and P1EB drivers",
-       "Each line carries about 290 fF of drawn trunk",
+       "Each line carries about 260 fF of drawn trunk",
        "and wire besides its gates (P1E 28 um nfet,",
        "P1EB 112 um pfet). P1E 8/16 through two stages,",
        "P1EB 6/14 from one"],
@@ -108,13 +108,13 @@ group(["P1E and P1EB drivers",
 # P1
 group(["P1 request, active low",
        "P1 stays on until the P1E line has fallen,",
-       "which makes the 0.31 ns P1E lead at tt.",
+       "which makes the 0.39 ns P1E lead at tt.",
        "3/0.15 n and 12/0.15 p drive about 35 fF"],
       nor(["p1e_req", "P1E"], "p1_req_b", 3.0, 12.0, "p1_stack"))
 group(["P1 and P1B drivers",
-       "P1B 12/28 drives 672 um of pfet gate and 40 fF",
+       "P1B 12/28 drives 672 um of pfet gate and 340 fF",
        "through two stages. P1 6/36 drives 168 um of",
-       "nfet gate and 40 fF through three stages that are",
+       "nfet gate and 350 fF through three stages that are",
        "skewed for its rising edge, so P1 leads the fall",
        "of P1B at the start of track. The input pfets",
        "tie their wells to the pins, so their whole gate",
@@ -147,8 +147,8 @@ group(["Amplify delay",
        "An L=1.65 nfet pull-down, then an L=1.65 pfet",
        "pull-up. Long devices lose more current than",
        "short ones at ss, 1.62 V and 85 C (1.64x against",
-       "about 1.5x), so P2 to PL is 1.33 ns at tt and",
-       "2.19 ns at ss_hot. The short devices reset",
+       "about 1.5x), so P2 to PL is 1.40 ns at tt and",
+       "2.28 ns at ss_hot. The short devices reset",
        "the delay quickly when P2 falls"],
       inv("P2", "slow1", 0.42, 1.0, 1.65, 0.15)
       + inv("slow1", "slow2", 1.0, 0.42, 0.15, 1.65)
@@ -166,10 +166,13 @@ group(["PL gate and driver",
        "PL is high when the delayed P2, the early",
        "clock and the latched enable are all high.",
        "PL 8/18 drives 42 um of nfet and 28 um of",
-       "pfet gate and about 280 fF of trunk and wire.",
+       "pfet gate and about 250 fF of trunk and wire.",
        "At 3/7 the latch window fell to 1.0 ns at ss_hot"],
       nand(["p2_delayed", "delay1_pl", "en_latched"], "pl_b", 3.0, 2.0, "pl_stack")
       + inv("pl_b", "PL", 8.0, 18.0))
+
+# Wire loads above are the extracted comparators' trunks (seven) and 25 fF of
+# top-level line. Times are from the whole run at 6b3b452.
 
 # ---------------------------------------------------------------- schematic
 rule = "=" * 60

@@ -148,14 +148,14 @@ C {devices/lab_pin.sym} 1900 510 0 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1900 480 0 0 {name=l72 lab=VSS}
 T {2/0.15} 1940 470 0 0 0.2 0.2 {}
 T {P2 and P2B drivers
-P2 10/22 drives 210 um of nfet gate and about
-450 fF of drawn trunk and top-level wire.
-P2B 15/35 drives 840 um of pfet gate and 40 fF
+P2 10/22 drives 210 um of nfet gate and 280 fF
+of drawn trunk and top-level wire.
+P2B 15/35 drives 840 um of pfet gate and 340 fF
 through three stages of its own. The single 6/14
 stage sized for 280 um gave 0.85 ns edges at
 ss_cold, and a larger one there loaded p2_req
-and shortened P1. P2B edges are 0.22 to 0.35 ns
-at the ss corners} 2340 -300 0 0 0.25 0.25 {}
+and shortened P1. P2B edges are 0.26 to 0.44 ns
+at ss_hot and ss_cold (extracted comparators)} 2340 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 60 0 0 {name=MN10 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l73 lab=p2_mid}
 C {devices/lab_pin.sym} 2380 60 0 0 {name=l74 lab=p2_req}
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 2940 510 0 0 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 2940 480 0 0 {name=l128 lab=VSS}
 T {3/0.15} 2980 470 0 0 0.2 0.2 {}
 T {P1E and P1EB drivers
-Each line carries about 290 fF of drawn trunk
+Each line carries about 260 fF of drawn trunk
 and wire besides its gates (P1E 28 um nfet,
 P1EB 112 um pfet). P1E 8/16 through two stages,
 P1EB 6/14 from one} 3380 -300 0 0 0.25 0.25 {}
@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} 3460 760 0 0 {name=l152 lab=VDD}
 T {14/0.15} 3500 750 0 0 0.2 0.2 {}
 T {P1 request, active low
 P1 stays on until the P1E line has fallen,
-which makes the 0.31 ns P1E lead at tt.
+which makes the 0.39 ns P1E lead at tt.
 3/0.15 n and 12/0.15 p drive about 35 fF} 3900 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3960 60 0 0 {name=MP20 L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 90 0 0 {name=l153 lab=p1_req_b}
@@ -314,9 +314,9 @@ C {devices/lab_pin.sym} 3980 510 0 0 {name=l167 lab=VSS}
 C {devices/lab_pin.sym} 3980 480 0 0 {name=l168 lab=VSS}
 T {3/0.15} 4020 470 0 0 0.2 0.2 {}
 T {P1 and P1B drivers
-P1B 12/28 drives 672 um of pfet gate and 40 fF
+P1B 12/28 drives 672 um of pfet gate and 340 fF
 through two stages. P1 6/36 drives 168 um of
-nfet gate and 40 fF through three stages that are
+nfet gate and 350 fF through three stages that are
 skewed for its rising edge, so P1 leads the fall
 of P1B at the start of track. The input pfets
 tie their wells to the pins, so their whole gate
@@ -453,8 +453,8 @@ T {Amplify delay
 An L=1.65 nfet pull-down, then an L=1.65 pfet
 pull-up. Long devices lose more current than
 short ones at ss, 1.62 V and 85 C (1.64x against
-about 1.5x), so P2 to PL is 1.33 ns at tt and
-2.19 ns at ss_hot. The short devices reset
+about 1.5x), so P2 to PL is 1.40 ns at tt and
+2.28 ns at ss_hot. The short devices reset
 the delay quickly when P2 falls} 5460 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5520 60 0 0 {name=MN32 L=1.65 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5540 30 0 0 {name=l249 lab=slow1}
@@ -526,7 +526,7 @@ T {PL gate and driver
 PL is high when the delayed P2, the early
 clock and the latched enable are all high.
 PL 8/18 drives 42 um of nfet and 28 um of
-pfet gate and about 280 fF of trunk and wire.
+pfet gate and about 250 fF of trunk and wire.
 At 3/7 the latch window fell to 1.0 ns at ss_hot} 6500 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6560 60 0 0 {name=MN37 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6580 30 0 0 {name=l289 lab=pl_b}

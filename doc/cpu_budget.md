@@ -24,7 +24,7 @@ The runs add up to 4795 s. `/usr/bin/time` gave 4823 s of user time for the whol
 
 Magic extracts every finger as its own transistor, 114 against the schematic's 42, which made a 200 ns ramp at tt take 53 s against 22 s with the fingers joined. The benches take the extracted netlist with parallel fingers joined by `layout/merge_fingers.py`, which keeps every capacitor and drops only the shorted dummies. One joined device of the total width takes one mismatch draw of that area, as the fingers' draws average to.
 
-The trip search alters the sources instead of resetting the circuit for each trial, starts the clock 4 ns earlier, takes six steps and takes the gain from its own window ends. `make offset-compare` (outside CI, about 20 CPU minutes) runs the previous and the present search on the same 10 samples at ss_hot_lowrc and 4 at ss_cold. Every trip point agreed within one step of the present search (0.094 mV), and the two searches run at ten steps agreed within 0.023 mV.
+The trip search alters the sources instead of resetting the circuit for each trial, starts the clock 4 ns earlier, takes six steps and takes the gain from its own window ends. `make offset-compare` (outside CI, about 20 CPU minutes, on the schematic comparator, run at commit 9eebe2e) runs the previous and the present search on the same 10 samples at ss_hot_lowrc and 4 at ss_cold. Every trip point agreed within one step of the present search (0.094 mV), and the two searches run at ten steps agreed within 0.023 mV.
 
 ## 3. Open
 

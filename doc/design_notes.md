@@ -46,7 +46,7 @@ The gates are now 60/15 (3.6 kOhm worst over 0.8 to 1.0 V at ss_cold), which rem
 
 The noise bench holds the clock of one comparator copy high (track) and of another low (amplify), and takes a .noise run of each. In the first cut its operating points went through ngspice's transient fallback at ss_hot, ss_cold and ff_cold. Where gmin stepping succeeded instead, the nodesets were released at the first step, so the SR outputs settled balanced at 0.76 V at ss_cold, the state that D7 describes for the benches. Three causes were found in scratch copies of the bench's run deck at ss_cold and ff_cold. The preamplifier alone does not converge by Newton from a cold start at ss_cold, and does from a start of 0.4 V on its tail or of VDD - 0.3 V on its drains. The phase generators' NOR stacks hold nodes between two devices that are both off, with almost no conductance at -20 C. At ff_cold, .noise's own operating point still failed with every node set to the answer of an `op` of the same deck, while `op` and `ac` converged. A noiseless 10 pS from every node to ground (`.option rshunt=1e11`) ends that, and 1 pS does not. The bench now sets the SR stages, the LATCH_EN keeper, the phase nodes, the floating stack nodes and the preamplifier tails and drains with `.nodeset`, and uses rshunt = 1e11. Every corner (tt, ss_hot, ss_hot_lowrc, ss_cold, ff_cold) then converges by Newton alone in all five analyses, with no gmin or source stepping in the log.
 
-The first cut also left the lone preamplifier's outputs floating and referred its noise through an assumed divider of 0.75. The amplify copy is now a whole comparator with LATCH_EN low, whose three stage inputs are held at VAZ by noiseless 100 MOhm resistors, and its noise is referred by the measured gain from the reference to the latch inputs. The noise stored on the coupling capacitors in track is added as well. The estimate reads 1.024 mV at ss_hot_lowrc against 1.08 mV before.
+The first cut also left the lone preamplifier's outputs floating and referred its noise through an assumed divider of 0.75. The amplify copy is now a whole comparator with LATCH_EN low, whose three stage inputs are held at VAZ by noiseless 100 MOhm resistors, and its noise is referred by the measured gain from the reference to the latch inputs. The noise stored on the coupling capacitors in track is added as well. The estimate read 1.024 mV at ss_hot_lowrc against 1.08 mV before, both on the schematic comparator (`signoff sim signoff/wolvane.toml noise --corner tt,ss_hot,ss_hot_lowrc,ss_cold,ff_cold -j 2`). With the extracted comparator it reads 1.070 mV there, and every corner still converges by Newton alone (whole run at 6b3b452).
 
 ## 8. Start state of the whole-converter benches
 
@@ -70,11 +70,11 @@ The small figure of the first layout at ff_cold came from opposite contributions
 
 ## 10. N-well capacitance of the own-well gates
 
-The n-wells of the input and reference gates' pfets appear in the extracted comparator as capacitance from the driven net to VSS. Each input gate's well is 39.6 um2 (4.75 fF at Magic's 120 aF/um2) and VINP and VINN each have 6.25 fF to VSS, and each reference gate's well is 53.4 um2 (6.41 fF) within 8.67 fF from VRP and from VRN to VSS.
+The n-wells of the input and reference gates' pfets appear in the extracted comparator as capacitance from the driven net to VSS. Each input gate's well is 39.6 um2 (4.75 fF at Magic's 120 aF/um2) and VINP and VINN each have 6.25 fF to VSS, and each reference gate's well is 53.4 um2 (6.41 fF) within 8.67 fF from VRP and from VRN to VSS. The well areas were measured on the GDS of `make layout` with the klayout module, and the capacitances summed from the netlist of `signoff extract signoff/comparator.toml comparator`, both on the mirrored layout of section 9.
 
 ## 11. Slow P2B edges after the reference gates grew
 
-P2B was driven by one 6/14 inverter from p2_req, sized for 280 um of reference pfet gate. With the reference gates at 60/0.15 it drives 840 um, and its edges were 0.83 and 0.72 ns (rise and fall) at ss_hot and 0.85 and 0.55 ns at ss_cold, against 0.23 to 0.36 ns for P1B. A larger single stage (12/28 or 15/35) fixed the edges but loaded p2_req, which delayed the fall of P2 and with it the whole track phase, so P1 lost up to 75 ps at ss_cold. P2B now has a chain of its own from p2_req (1/2, 4/9, 15/35), which loads p2_req less than the old stage did. Its edges are 0.34 and 0.30 ns at ss_hot and 0.35 and 0.23 ns at ss_cold, and P1 gained about 45 ps at every slow corner (4.31 ns at ss_hot). The generator's power in the phase timing bench rose from 1.04 to 1.07 mW at tt. The trip error of the outer comparators at ss_cold (ref_settling) stayed at 13.48 mV.
+The figures of this section were taken on the schematic comparator, with the phase lines loaded by lumped gates (`signoff sim signoff/wolvane.toml phase_timing`, before section 12). P2B was driven by one 6/14 inverter from p2_req, sized for 280 um of reference pfet gate. With the reference gates at 60/0.15 it drives 840 um, and its edges were 0.83 and 0.72 ns (rise and fall) at ss_hot and 0.85 and 0.55 ns at ss_cold, against 0.23 to 0.36 ns for P1B. A larger single stage (12/28 or 15/35) fixed the edges but loaded p2_req, which delayed the fall of P2 and with it the whole track phase, so P1 lost up to 75 ps at ss_cold. P2B now has a chain of its own from p2_req (1/2, 4/9, 15/35), which loads p2_req less than the old stage did. Its edges are 0.34 and 0.30 ns at ss_hot and 0.35 and 0.23 ns at ss_cold, and P1 gained about 45 ps at every slow corner (4.31 ns at ss_hot). The generator's power in the phase timing bench rose from 1.04 to 1.07 mW at tt. The trip error of the outer comparators at ss_cold (ref_settling) stayed at 13.48 mV.
 
 ## 12. Phase lines loaded by the drawn comparators
 
@@ -160,3 +160,7 @@ The ramp at tt read 2.98 mW on the schematic of the first cut and 4.02 mW with t
 ## 17. Crossing runs
 
 `make crossings` at commit b8852a9 (doc/crossings.md, extracted comparator) met every row at the ten crossing corners and at ss_cold_lowrc for the outer trip points, except phase_amplify, which read 1.08 to 2.14 ns against its 2.0 ns. That row bounds the amplify time at ss_hot and ss_hot_lowrc only, because the amplify delay is made of long devices that slow down with the preamplifiers, and the preamplifiers settle slowest there. At the fast crossings the delay is short and the preamplifiers are faster too, and the decision and overload rows hold at every crossing (decision time at most 1.84 ns at ss_cold_lowrc, no wrong decision, input memory at most 2.06 mV). No corner was added to `signoff/wolvane.toml`.
+
+## 18. Extracted runs 2.8 times slower than the schematic
+
+Magic writes every finger of a multi-finger device as its own transistor, so the extracted comparator held 114 transistors against the schematic's 42. The first ramp at tt on it took 606 s against 216 s on the schematic, which put the whole sign-off near 140 CPU minutes by estimate. The benches now take the extracted netlist with parallel fingers joined (`layout/merge_fingers.py`, through the `extracted` key of the comparator's cell), which keeps every capacitor, drops the shorted dummies and gives each joined device one mismatch draw of its whole area. A 200 ns ramp at tt in a copy of the run deck took 22 s joined against 53 s as Magic wrote it.
