@@ -163,4 +163,4 @@ The ramp at tt read 2.98 mW on the schematic of the first cut and 4.02 mW with t
 
 ## 18. Extracted runs 2.8 times slower than the schematic
 
-Magic writes every finger of a multi-finger device as its own transistor, so the extracted comparator held 114 transistors against the schematic's 42. The first ramp at tt on it took 606 s against 216 s on the schematic, which put the whole sign-off near 140 CPU minutes by estimate. The benches now take the extracted netlist with parallel fingers joined (`layout/merge_fingers.py`, through the `extracted` key of the comparator's cell), which keeps every capacitor, drops the shorted dummies and gives each joined device one mismatch draw of its whole area. A 200 ns ramp at tt in a copy of the run deck took 22 s joined against 53 s as Magic wrote it.
+Magic writes every finger of a multi-finger device as its own transistor, so the extracted comparator held 114 transistors against the schematic's 42. The first ramp at tt on it took 606 s, against 216 s for the slowest ramp of the first cut on the schematic (ff_cold), which put the whole sign-off near 140 CPU minutes by estimate. The benches now take the extracted netlist with parallel fingers joined (`layout/merge_fingers.py`, through the `extracted` key of the comparator's cell), which keeps every capacitor, drops the shorted dummies and gives each joined device one mismatch draw of its whole area. A 200 ns ramp at tt in a copy of the run deck took 22 s joined against 53 s as Magic wrote it.
