@@ -1,0 +1,206 @@
+* ==============================================================================
+* lockstep.spice    seven trip points searched together
+* ==============================================================================
+* Set before including: serial (0: comparator k on its own sources vinpk and
+* vinnk, two conversions a trial; 1: the converter's one source pair vinp and
+* vinn, which presents the seven levels in one rising sequence after a first
+* conversion at level 1), the vector centre (seven expected trip points, V, in
+* the const plot), window, steps. Leaves the vectors trip, and with serial 0
+* gain_pl (the latch-input difference over the input at PL, from the window
+* ends), in the const plot.
+*
+* Both ends of each window are tried first. Where they agree the window is
+* widened, to 50 mV and then to 250 mV with two more steps each time, and a
+* comparator still not bracketed fails the run rather than reporting an edge.
+* Each comparator keeps its own state, and every trial carries all seven.
+*
+* As in the lone search, the clock and the input steps are moved 4 ns
+* earlier, and each level is read 0.1 ns before the falling CLK edge after its
+* sample, where the encoder captures it. Inputs change 3 ns after a falling
+* edge, in the amplify phase.
+
+.control
+reset
+setplot const
+let clock = @vclk[pulse]
+if length(clock) ne 7
+  echo "lockstep: vclk is not the pulse of the block or converter fixture"
+  quit 1
+end
+let advance = 4n
+let period_s = clock[6]
+let first_fall = clock[2] - advance
+let clock_delay = first_fall
+let clock_low = clock[0]
+let clock_high = clock[1]
+let clock_rise = clock[3]
+let clock_fall = clock[4]
+let clock_width = clock[5]
+alter @vclk[pulse] = [ $&clock_low $&clock_high $&clock_delay $&clock_rise $&clock_fall $&clock_width $&period_s ]
+
+let stage = vector(7) * 0
+let widened = vector(7) * 0
+let half_width = vector(7) * 0 + $window
+let step_limit = vector(7) * 0 + $steps
+let count = vector(7) * 0
+let lo = vector(7) * 0
+let hi = vector(7) * 0
+let low_end = vector(7) * 0
+let tried = vector(7) * 0
+let high = vector(7) * 0
+let probe = vector(7) * 0
+let probe_lo = vector(7) * 0
+let probe_hi = vector(7) * 0
+let gain_pl = vector(7) * 0
+let widths = vector(3)
+let widths[0] = $window
+let widths[1] = 0.05
+let widths[2] = 0.25
+let trials = 0
+let finished = 0
+
+dowhile finished eq 0
+
+* trial levels
+  foreach k 0 1 2 3 4 5 6
+    if stage[$k] eq 0
+      let tried[$k] = centre[$k] - half_width[$k]
+    end
+    if stage[$k] eq 1
+      let tried[$k] = centre[$k] + half_width[$k]
+    end
+    if stage[$k] ge 2
+      let tried[$k] = (lo[$k] + hi[$k]) / 2
+    end
+  end
+
+* one transient
+  if $serial eq 1
+    let levels = vector(8)
+    let levels[0] = tried[0]
+    foreach k 0 1 2 3 4 5 6
+      let levels[$k + 1] = tried[$k]
+    end
+    let wave_p = vector(2 + 4 * 7)
+    let wave_n = vector(2 + 4 * 7)
+    let wave_p[1] = 0.9 + levels[0] / 2
+    let wave_n[1] = 0.9 - levels[0] / 2
+    foreach j 1 2 3 4 5 6 7
+      let at = first_fall + ($j - 1) * period_s + 3n
+      let wave_p[4 * $j - 2] = at
+      let wave_p[4 * $j - 1] = 0.9 + levels[$j - 1] / 2
+      let wave_p[4 * $j] = at + 0.2n
+      let wave_p[4 * $j + 1] = 0.9 + levels[$j] / 2
+      let wave_n[4 * $j - 2] = at
+      let wave_n[4 * $j - 1] = 0.9 - levels[$j - 1] / 2
+      let wave_n[4 * $j] = at + 0.2n
+      let wave_n[4 * $j + 1] = 0.9 - levels[$j] / 2
+    end
+    alter @vinp[pwl] = [ $&wave_p ]
+    alter @vinn[pwl] = [ $&wave_n ]
+    let stop_at = first_fall + 8 * period_s - 0.1n
+  else
+    foreach k 0 1 2 3 4 5 6
+      let wave_p = vector(4)
+      let wave_n = vector(4)
+      let wave_p[1] = 0.9 + tried[$k] / 2
+      let wave_n[1] = 0.9 - tried[$k] / 2
+      let wave_p[2] = 1n
+      let wave_n[2] = 1n
+      let wave_p[3] = wave_p[1]
+      let wave_n[3] = wave_n[1]
+      let index = $k + 1
+      alter @vinp{$&index}[pwl] = [ $&wave_p ]
+      alter @vinn{$&index}[pwl] = [ $&wave_n ]
+    end
+    let stop_at = first_fall + 2 * period_s - 0.1n
+  end
+  tran 50p $&stop_at
+  let trials = trials + 1
+
+* read every comparator
+  let half = v(vdd)[0] / 2
+  if $serial eq 0
+    meas tran probe_time when v(pl) = half rise = 2
+  end
+  foreach k 0 1 2 3 4 5 6
+    let index = $k + 1
+    let output = v(t{$&index})
+    if $serial eq 1
+      let read_at = first_fall + ($k + 2) * period_s - 0.1n
+      let level = -100
+      meas tran level find v(t{$&index}) at = $&read_at
+      if level lt -50
+        echo "lockstep: T$&index could not be read at $&read_at s"
+        quit 1
+      end
+    else
+      let level = output[length(output) - 1]
+      if stage[$k] le 1
+        let difference = v(xcomp{$&index}.a2p) - v(xcomp{$&index}.a2n)
+        meas tran probe_value find difference at = probe_time
+        let probe[$k] = probe_value
+      end
+    end
+    let high[$k] = 0
+    if level gt half
+      let high[$k] = 1
+    end
+  end
+  destroy all
+
+* next state of every comparator
+  foreach k 0 1 2 3 4 5 6
+    let current = stage[$k]
+    if current eq 0
+      let low_end[$k] = high[$k]
+      let probe_lo[$k] = probe[$k]
+      let stage[$k] = 1
+    end
+    if current eq 1
+      let probe_hi[$k] = probe[$k]
+      if low_end[$k] eq 0 and high[$k] eq 1
+        let lo[$k] = centre[$k] - half_width[$k]
+        let hi[$k] = centre[$k] + half_width[$k]
+        let gain_pl[$k] = (probe_hi[$k] - probe_lo[$k]) / (2 * half_width[$k])
+        let stage[$k] = 2
+      else
+        let widened[$k] = widened[$k] + 1
+        if widened[$k] gt 2
+          let index = $k + 1
+          echo "lockstep: comparator $&index has no trip point within 250 mV of its centre"
+          quit 1
+        end
+        let half_width[$k] = widths[widened[$k]]
+        let step_limit[$k] = step_limit[$k] + 2
+        let stage[$k] = 0
+      end
+    end
+    if current eq 2
+      if high[$k] eq 1
+        let hi[$k] = tried[$k]
+      else
+        let lo[$k] = tried[$k]
+      end
+      let count[$k] = count[$k] + 1
+      if count[$k] ge step_limit[$k]
+        let stage[$k] = 3
+      end
+    end
+  end
+
+  let finished = 1
+  foreach k 0 1 2 3 4 5 6
+    if stage[$k] lt 3
+      let finished = 0
+    end
+  end
+  if trials gt 40
+    echo "lockstep: no result after 40 trials"
+    quit 1
+  end
+end
+
+setplot const
+let trip = (lo + hi) / 2
+.endc
