@@ -18,8 +18,8 @@ module wolvane_model (
   // ---------------------------------------------------------------------------
   // Parameters
   // ---------------------------------------------------------------------------
-  // The defaults are the ideal converter at 100 MS/s. load() replaces them
-  // with the block runs' values, which the model benches write as lines of
+  // The defaults are the design's nominal ladder with ideal comparators at
+  // 100 MS/s. load() replaces them with the block runs' values, which the model benches write as lines of
   // "name value". The block run behind each parameter is named beside it.
 
   // bench references and the ladder (ladder operating point)
@@ -28,13 +28,13 @@ module wolvane_model (
   real r_ref     = 10.0;     // each reference source, Ohm
   real r_seg [1:8];          // segment k runs from tap k-1 to tap k, Ohm
 
-  // comparators (lockstep trip search, primed, against the ladder's taps)
+  // comparators (lockstep trip search against the ladder's taps, with the
+  // partner comparator on the same input, so that the taps carry the
+  // converter's charge)
   real offset [1:7];         // trip point less tap difference, at the pins
 
-  // reference at PL (characterisation trial, plates on the taps at PL)
-  real kick [1:7];           // tap difference lost to the other plates' charge
-
-  // input path (characterisation trial, +-150 mV, plates at P1E fall)
+  // input path (characterisation trial, +-150 mV, plates at P1E fall, and a
+  // lockstep search after a level 50 mV lower)
   real gain      = 1.0;      // sampled difference over source difference
   real memory    = 0.0;      // share of the previous sample left in the next
 
@@ -51,7 +51,6 @@ module wolvane_model (
   initial begin
     for (int k = 1; k <= 8; k++) r_seg[k] = 328.0;
     for (int k = 1; k <= 7; k++) offset[k] = 0.0;
-    for (int k = 1; k <= 7; k++) kick[k] = 0.0;
   end
 
   // ---------------------------------------------------------------------------
@@ -59,10 +58,10 @@ module wolvane_model (
   // ---------------------------------------------------------------------------
   // The taps are a divider from the sources through their resistance, and
   // comparator k trips where the sampled difference reaches tap k - tap 8-k
-  // plus its offset. In amplify every plate brings its tap the charge of the
-  // input that it held, which with one input for all seven comparators is
-  // the same at every input level, so the taps are still short of settled by
-  // a fixed amount at PL.
+  // plus its offset. The offset includes what the taps have not yet
+  // recovered at PL of the charge that the plates bring them in amplify,
+  // which with one input for all seven comparators is the same at every
+  // input level.
 
   function automatic real tap(int k);
     real total, below;
@@ -74,7 +73,7 @@ module wolvane_model (
   endfunction
 
   function automatic real threshold(int k);
-    return tap(k) - tap(8 - k) + offset[k] + kick[k];
+    return tap(k) - tap(8 - k) + offset[k];
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -186,11 +185,6 @@ module wolvane_model (
       for (int k = 1; k <= 7; k++)
         if (name == $sformatf("offset%0d", k)) begin
           offset[k] = value;
-          return;
-        end
-      for (int k = 1; k <= 7; k++)
-        if (name == $sformatf("kick%0d", k)) begin
-          kick[k] = value;
           return;
         end
       $fatal(1, "model: unknown parameter %s", name);

@@ -30,8 +30,6 @@ module wolvane_encoder (
   // ---------------------------------------------------------------------------
   // Ones count
   // ---------------------------------------------------------------------------
-  // Counting ones rather than decoding the top edge keeps a code left with two
-  // bubbles within two steps.
 
   logic [2:0] count;
 

@@ -22,7 +22,6 @@ KIT_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_h
 LSB = 0.05
 IDEAL = (np.arange(1, 8) - 4) * LSB
 OVERDRIVE_SWING = 0.15
-MEMORY_STEP = -0.15
 
 REFP = 1.0
 REFN = 0.8
@@ -130,7 +129,6 @@ class BlockRun:
     segments:    np.ndarray
     trips:       np.ndarray
     offsets:     np.ndarray
-    kicks:       np.ndarray
     gain:        float
     memory:      float
     t_1mv:       float
@@ -149,7 +147,6 @@ class BlockRun:
                   "t_latch": self.t_latch, "t_release": self.t_release}
         values.update({f"r_seg{k}": r for k, r in enumerate(self.segments, 1)})
         values.update({f"offset{k}": v for k, v in enumerate(self.offsets, 1)})
-        values.update({f"kick{k}": v for k, v in enumerate(self.kicks, 1)})
         return values
 
 
@@ -168,35 +165,24 @@ def block_parameters(figures, source="block run"):
     if not 0.5 < gain <= 1.0:
         raise MeasurementError(f"{source}: input gain {gain:.6g} is outside 0.5 to 1")
 
-    # Each latch input is read against its own at conversion 1, where every
-    # comparator sits at its trip point with nothing before it, and referred
-    # to the input by the comparator's gain at PL.
-    gain_pl = series(figures, "gain_pl_", source=source)
-    if np.any(gain_pl <= 0):
-        raise MeasurementError(f"{source}: a gain at PL is not positive")
-    free = series(figures, "latch_free_", source=source)
-
-    # With its partner on the same input, a comparator's taps take the
-    # converter's charge, which moves its trip point against the latch input.
-    kicks = -(series(figures, "latch_kicked_", source=source) - free) / gain_pl
-
-    # After -150 mV the trip point moves towards it by the memory's share of
-    # the step, fitted over the seven comparators because the step is near
-    # zero for comparator 1.
-    residue = (series(figures, "latch_after_", source=source) - free) / gain_pl
-    step = MEMORY_STEP - trips
-    memory = float(np.sum(residue * step) / np.sum(step * step))
+    # A level after one 50 mV below it trips later by the memory's share of
+    # the step, taken over comparators 1 to 4.
+    if "trip_after_1" in figures:
+        after = series(figures, "trip_after_", count=4, source=source)
+        memory = float(np.mean(after - trips[:4]) / LSB)
+    else:
+        memory = 0.0
 
     # The test before each decision sits 5 mV beyond the trip point on the
     # far side, so the memory takes part of the overdrive.
-    overdrive = series(figures, "overdrive_", source=source)
-    decision = series(figures, "decision_", source=source)
+    overdrive = series(figures, "overdrive_", count=4, source=source)
+    decision = series(figures, "decision_", count=4, source=source)
     previous = -np.sign(overdrive) * 0.005
     effective = overdrive + memory * (previous - overdrive)
     t_1mv, tau = decision_fit(effective, decision)
 
     return BlockRun(
-        taps=taps, segments=segments, trips=trips, offsets=offsets, kicks=kicks, gain=gain,
+        taps=taps, segments=segments, trips=trips, offsets=offsets, gain=gain,
         memory=memory, t_1mv=t_1mv, tau=tau, t_least=float(np.min(decision)),
         t_sample=take(figures, "t_sample", source), t_latch=take(figures, "t_latch", source),
         t_release=take(figures, "t_release", source), overdrive=effective, decision=decision)
@@ -272,8 +258,23 @@ def vector_lines(name, values):
     return "\n".join(lines)
 
 
-def block_deck():
-    control = """
+def search(follow, prior=0.0, name="trip"):
+    """One lockstep search, leaving its trip points in the vector name."""
+    lines = [".control", "setplot const", vector_lines("follow", follow),
+             "set serial = 0", f"set prior = {prior:.9g}", ".endc", ""]
+    keep = [".control", "setplot const", f"let {name} = trip", ".endc", ""]
+    return "\n".join(lines) + source_text("benches/model/lockstep.spice") + "\n".join(keep)
+
+
+# Comparator k's taps carry comparator 8-k's plates as well, so each half of
+# the comparators is searched with its partners on the same input, as in the
+# converter, where both bring the taps the charge of one input.
+FIRST_HALF = [-1, -1, -1, -1, 2, 1, 0]
+SECOND_HALF = [6, 5, 4, -1, -1, -1, -1]
+
+
+def block_deck(memory=True):
+    start = """
 .control
 set num_threads=1
 setplot const
@@ -290,32 +291,49 @@ foreach k 1 2 3 4 5 6 7
   let centre[$k - 1] = v(tap{$k}) - v(tap{$&mirror})
 end
 destroy all
-set serial = 0
 set window = 0.012
-set steps = 6
+set steps = 5
 .endc
 """
-    finish = """
+    searches = search(FIRST_HALF, name="trip_first") + search(SECOND_HALF, name="trip_second")
+    if memory:
+        searches += search(FIRST_HALF, prior=-LSB, name="trip_after")
+    combine = """
 .control
+setplot const
+let trip = trip_first
+foreach k 4 5 6
+  let trip[$k] = trip_second[$k]
+end
 foreach k 0 1 2 3 4 5 6
   let index = $k + 1
   let value = trip[$k]
   echo "trip_$&index = $&value"
-  let value = gain_pl[$k]
-  echo "gain_pl_$&index = $&value"
+end
+let value = trip_second[3]
+echo "trip_4_second = $&value"
+.endc
+"""
+    if memory:
+        combine += """
+.control
+foreach k 0 1 2 3
+  let index = $k + 1
+  let value = trip_after[$k]
+  echo "trip_after_$&index = $&value"
 end
 .endc
 """
     return (deck_head("model block runs: ladder, seven comparators, phases")
-            + source_text("benches/model/block.spice") + control
-            + source_text("benches/model/lockstep.spice")
-            + source_text("benches/model/characterise.spice") + finish + "\n.end\n")
+            + source_text("benches/model/block.spice") + start + searches + combine
+            + source_text("benches/model/characterise.spice") + "\n.end\n")
 
 
 def converter_deck(centre):
     control = "\n".join([
         ".control", "set num_threads=1", "setplot const", vector_lines("centre", centre),
-        "set serial = 1", "set window = 0.012", "set steps = 6", ".endc", ""])
+        vector_lines("follow", [-1] * 7), "set serial = 1", "set prior = 0",
+        "set window = 0.012", "set steps = 6", ".endc", ""])
     finish = """
 .control
 foreach k 0 1 2 3 4 5 6
@@ -373,7 +391,6 @@ def block_figures(block):
              figure("t_sample_ns", block.t_sample), figure("t_latch_ns", block.t_latch),
              figure("t_release_ns", block.t_release)]
     lines += [figure(f"offset_{k}_mv", v * 1e3) for k, v in enumerate(block.offsets, 1)]
-    lines += [figure(f"kick_{k}_mv", v * 1e3) for k, v in enumerate(block.kicks, 1)]
     return lines
 
 
@@ -399,8 +416,8 @@ def agreement(folder):
 
 def monte_carlo(folder):
     start = child_seconds()
-    block = block_parameters(read_figures(run_ngspice(block_deck(), folder, "block"), "block run"),
-                             "block run")
+    block = block_parameters(read_figures(run_ngspice(block_deck(memory=False), folder, "block"),
+                                          "block run"), "block run")
     modelled = run_model(block.parameters(), folder)
     errors = modelled - IDEAL
     lines = block_figures(block)

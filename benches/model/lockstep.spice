@@ -1,21 +1,25 @@
 * ==============================================================================
 * lockstep.spice    seven trip points searched together
 * ==============================================================================
-* Set before including: serial (0: comparator k on its own sources vinpk and
-* vinnk, two conversions a trial; 1: the converter's one source pair vinp and
-* vinn, which presents the seven levels in one rising sequence after a first
-* conversion at level 1), the vector centre (seven expected trip points, V, in
-* the const plot), window, steps. Leaves the vectors trip, and with serial 0
-* gain_pl (the latch-input difference over the input at PL, from the window
-* ends), in the const plot.
+* Set before including, in the const plot: serial (0: comparator k on its own
+* sources vinpk and vinnk, two conversions a trial; 1: the converter's one
+* source pair vinp and vinn, which presents the seven levels in one rising
+* sequence after a first conversion at level 1), the vectors centre (seven
+* expected trip points, V) and follow (-1 where the comparator is searched,
+* else the index from 0 of the comparator whose test level it takes), and
+* the variables window, steps and prior (serial 0 only: the first conversion
+* of a trial sits this far from the second, 0 for none). Leaves the vector
+* trip, which is 0 for a comparator that follows another.
 *
-* Both ends of each window are tried first. Where they agree the window is
-* widened, to 50 mV and then to 250 mV with two more steps each time, and a
-* comparator still not bracketed fails the run rather than reporting an edge.
-* Each comparator keeps its own state, and every trial carries all seven.
+* Each comparator is bisected from its centre over the window. A window end
+* that the bisection reaches without trying it is tried at the end, so no
+* trip point is reported at an untried edge. Where it does not bracket, the
+* window is widened, to 50 mV and then to 250 mV with two more steps each
+* time, and a comparator still not bracketed fails the run. Each comparator
+* keeps its own state, and every trial carries all seven.
 *
 * As in the lone search, the clock and the input steps are moved 4 ns
-* earlier, and each level is read 0.1 ns before the falling CLK edge after its
+* earlier (once, where the file is included more than once), and each level is read 0.1 ns before the falling CLK edge after its
 * sample, where the encoder captures it. Inputs change 3 ns after a falling
 * edge, in the amplify phase.
 
@@ -27,50 +31,62 @@ if length(clock) ne 7
   echo "lockstep: vclk is not the pulse of the block or converter fixture"
   quit 1
 end
-let advance = 4n
 let period_s = clock[6]
-let first_fall = clock[2] - advance
-let clock_delay = first_fall
-let clock_low = clock[0]
-let clock_high = clock[1]
-let clock_rise = clock[3]
-let clock_fall = clock[4]
-let clock_width = clock[5]
-alter @vclk[pulse] = [ $&clock_low $&clock_high $&clock_delay $&clock_rise $&clock_fall $&clock_width $&period_s ]
+if $?clock_moved
+  let first_fall = clock[2]
+else
+  let first_fall = clock[2] - 4n
+  let clock_low = clock[0]
+  let clock_high = clock[1]
+  let clock_rise = clock[3]
+  let clock_fall = clock[4]
+  let clock_width = clock[5]
+  alter @vclk[pulse] = [ $&clock_low $&clock_high $&first_fall $&clock_rise $&clock_fall $&clock_width $&period_s ]
+  set clock_moved
+end
 
+* stage 0: bisecting, 1: trying the low end, 2: trying the high end, 3: done
 let stage = vector(7) * 0
 let widened = vector(7) * 0
 let half_width = vector(7) * 0 + $window
 let step_limit = vector(7) * 0 + $steps
 let count = vector(7) * 0
-let lo = vector(7) * 0
-let hi = vector(7) * 0
-let low_end = vector(7) * 0
+let lo = centre - half_width
+let hi = centre + half_width
+let lo_tried = vector(7) * 0
+let hi_tried = vector(7) * 0
 let tried = vector(7) * 0
 let high = vector(7) * 0
-let probe = vector(7) * 0
-let probe_lo = vector(7) * 0
-let probe_hi = vector(7) * 0
-let gain_pl = vector(7) * 0
 let widths = vector(3)
 let widths[0] = $window
 let widths[1] = 0.05
 let widths[2] = 0.25
 let trials = 0
 let finished = 0
+foreach k 0 1 2 3 4 5 6
+  if follow[$k] ge 0
+    let stage[$k] = 3
+  end
+end
 
 dowhile finished eq 0
 
 * trial levels
   foreach k 0 1 2 3 4 5 6
     if stage[$k] eq 0
-      let tried[$k] = centre[$k] - half_width[$k]
+      let tried[$k] = (lo[$k] + hi[$k]) / 2
     end
     if stage[$k] eq 1
-      let tried[$k] = centre[$k] + half_width[$k]
+      let tried[$k] = lo[$k]
     end
-    if stage[$k] ge 2
-      let tried[$k] = (lo[$k] + hi[$k]) / 2
+    if stage[$k] eq 2
+      let tried[$k] = hi[$k]
+    end
+  end
+  foreach k 0 1 2 3 4 5 6
+    if follow[$k] ge 0
+      let leader = follow[$k]
+      let tried[$k] = tried[leader]
     end
   end
 
@@ -101,14 +117,19 @@ dowhile finished eq 0
     let stop_at = first_fall + 8 * period_s - 0.1n
   else
     foreach k 0 1 2 3 4 5 6
-      let wave_p = vector(4)
-      let wave_n = vector(4)
-      let wave_p[1] = 0.9 + tried[$k] / 2
-      let wave_n[1] = 0.9 - tried[$k] / 2
-      let wave_p[2] = 1n
-      let wave_n[2] = 1n
+      let before = tried[$k] + $prior
+      let wave_p = vector(6)
+      let wave_n = vector(6)
+      let wave_p[1] = 0.9 + before / 2
+      let wave_n[1] = 0.9 - before / 2
+      let wave_p[2] = first_fall + 3n
+      let wave_n[2] = first_fall + 3n
       let wave_p[3] = wave_p[1]
       let wave_n[3] = wave_n[1]
+      let wave_p[4] = first_fall + 3.2n
+      let wave_n[4] = first_fall + 3.2n
+      let wave_p[5] = 0.9 + tried[$k] / 2
+      let wave_n[5] = 0.9 - tried[$k] / 2
       let index = $k + 1
       alter @vinp{$&index}[pwl] = [ $&wave_p ]
       alter @vinn{$&index}[pwl] = [ $&wave_n ]
@@ -120,27 +141,18 @@ dowhile finished eq 0
 
 * read every comparator
   let half = v(vdd)[0] / 2
-  if $serial eq 0
-    meas tran probe_time when v(pl) = half rise = 2
-  end
   foreach k 0 1 2 3 4 5 6
     let index = $k + 1
-    let output = v(t{$&index})
     if $serial eq 1
       let read_at = first_fall + ($k + 2) * period_s - 0.1n
-      let level = -100
-      meas tran level find v(t{$&index}) at = $&read_at
-      if level lt -50
-        echo "lockstep: T$&index could not be read at $&read_at s"
-        quit 1
-      end
     else
-      let level = output[length(output) - 1]
-      if stage[$k] le 1
-        let difference = v(xcomp{$&index}.a2p) - v(xcomp{$&index}.a2n)
-        meas tran probe_value find difference at = probe_time
-        let probe[$k] = probe_value
-      end
+      let read_at = stop_at
+    end
+    let level = -100
+    meas tran level find v(t{$&index}) at = $&read_at
+    if level lt -50
+      echo "lockstep: T$&index could not be read at $&read_at s"
+      quit 1
     end
     let high[$k] = 0
     if level gt half
@@ -152,40 +164,55 @@ dowhile finished eq 0
 * next state of every comparator
   foreach k 0 1 2 3 4 5 6
     let current = stage[$k]
+    let widen = 0
     if current eq 0
-      let low_end[$k] = high[$k]
-      let probe_lo[$k] = probe[$k]
-      let stage[$k] = 1
-    end
-    if current eq 1
-      let probe_hi[$k] = probe[$k]
-      if low_end[$k] eq 0 and high[$k] eq 1
-        let lo[$k] = centre[$k] - half_width[$k]
-        let hi[$k] = centre[$k] + half_width[$k]
-        let gain_pl[$k] = (probe_hi[$k] - probe_lo[$k]) / (2 * half_width[$k])
-        let stage[$k] = 2
-      else
-        let widened[$k] = widened[$k] + 1
-        if widened[$k] gt 2
-          let index = $k + 1
-          echo "lockstep: comparator $&index has no trip point within 250 mV of its centre"
-          quit 1
-        end
-        let half_width[$k] = widths[widened[$k]]
-        let step_limit[$k] = step_limit[$k] + 2
-        let stage[$k] = 0
-      end
-    end
-    if current eq 2
       if high[$k] eq 1
         let hi[$k] = tried[$k]
+        let hi_tried[$k] = 1
       else
         let lo[$k] = tried[$k]
+        let lo_tried[$k] = 1
       end
       let count[$k] = count[$k] + 1
       if count[$k] ge step_limit[$k]
         let stage[$k] = 3
+        if hi_tried[$k] eq 0
+          let stage[$k] = 2
+        end
+        if lo_tried[$k] eq 0
+          let stage[$k] = 1
+        end
       end
+    end
+    if current eq 1
+      if high[$k] eq 1
+        let widen = 1
+      else
+        let stage[$k] = 3
+      end
+    end
+    if current eq 2
+      if high[$k] eq 0
+        let widen = 1
+      else
+        let stage[$k] = 3
+      end
+    end
+    if widen eq 1
+      let widened[$k] = widened[$k] + 1
+      if widened[$k] gt 2
+        let index = $k + 1
+        echo "lockstep: comparator $&index has no trip point within 250 mV of its centre"
+        quit 1
+      end
+      let half_width[$k] = widths[widened[$k]]
+      let step_limit[$k] = step_limit[$k] + 2
+      let lo[$k] = centre[$k] - half_width[$k]
+      let hi[$k] = centre[$k] + half_width[$k]
+      let lo_tried[$k] = 0
+      let hi_tried[$k] = 0
+      let count[$k] = 0
+      let stage[$k] = 0
     end
   end
 
@@ -203,4 +230,9 @@ end
 
 setplot const
 let trip = (lo + hi) / 2
+foreach k 0 1 2 3 4 5 6
+  if follow[$k] ge 0
+    let trip[$k] = 0
+  end
+end
 .endc
