@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all kit netlists layout layout-plot extract ramp crossings offset-compare test clean
+.PHONY: all kit netlists layout layout-plot extract ramp crossings offset-compare flow test clean
 
 all: netlists build/netlist/comparator.spice
 
@@ -112,6 +112,15 @@ crossings: all extract
 	  echo '```'; echo '$(CROSSING_RUNS)'; echo; \
 	  { $(CROSSING_RUNS) ; } 2>&1; echo '```'; } > build/crossings.md
 	mv build/crossings.md doc/crossings.md
+
+# ------------------------------------------------------------------------------
+# Encoder through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+# The same script as the encoder_flow bench. It builds afresh under build/flow
+# and prints the bench's figures.
+
+flow:
+	flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Offset search against the previous one
