@@ -7,7 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all kit netlists layout layout-plot extract ramp crossings offset-compare test clean
+.PHONY: all kit netlists layout layout-plot extract ramp crossings encoder-bench offset-compare \
+        test clean
 
 all: netlists build/netlist/comparator.spice
 
@@ -112,6 +113,13 @@ crossings: all extract
 	  echo '```'; echo '$(CROSSING_RUNS)'; echo; \
 	  { $(CROSSING_RUNS) ; } 2>&1; echo '```'; } > build/crossings.md
 	mv build/crossings.md doc/crossings.md
+
+# ------------------------------------------------------------------------------
+# Encoder benches in Icarus
+# ------------------------------------------------------------------------------
+
+encoder-bench:
+	$(PYTHON) -m wolvane.encoder_bench --folder build/encoder --strict
 
 # ------------------------------------------------------------------------------
 # Offset search against the previous one
