@@ -24,7 +24,6 @@ class Bench:
     counts: tuple
 
 
-# The model goes ahead of the encoder, which has no timescale of its own.
 BENCHES = (
     Bench("wolvane_encoder_tb", ("rtl/encoder_tb.sv", "model/wolvane.sv", "rtl/encoder.sv"),
           ("conversions", "single_bubbles", "double_bubbles")),
