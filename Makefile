@@ -7,7 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all kit netlists layout layout-plot extract ramp crossings offset-compare flow test clean
+.PHONY: all kit netlists layout layout-plot extract ramp crossings encoder-bench flow \
+        offset-compare test clean
 
 all: netlists build/netlist/comparator.spice
 
@@ -121,6 +122,13 @@ crossings: all extract
 
 flow:
 	flow/run.sh
+
+# ------------------------------------------------------------------------------
+# Encoder benches in Icarus
+# ------------------------------------------------------------------------------
+
+encoder-bench:
+	$(PYTHON) -m wolvane.encoder_bench --folder build/encoder --strict
 
 # ------------------------------------------------------------------------------
 # Offset search against the previous one
