@@ -33,12 +33,12 @@ module wolvane_model (
   // converter's charge)
   real offset [1:7];         // trip point less tap difference, at the pins
 
-  // input path (characterisation trial, +-150 mV, plates at P1E fall, and a
-  // lockstep search after a level 50 mV lower)
+  // input path (comparator 7's trip point on its own pins and on the shared
+  // pins, and a lockstep search after a level 50 mV lower)
   real gain      = 1.0;      // sampled difference over source difference
   real memory    = 0.0;      // share of the previous sample left in the next
 
-  // decision (characterisation trial, overdrives of 1 to 100 mV)
+  // decision (characterisation trial, overdrives of 1 to 30 mV)
   real t_1mv     = 0.6;      // PL rise to valid T at 1 mV overdrive
   real tau       = 0.05;     // regeneration time constant
   real t_least   = 0.2;      // floor of the decision time

@@ -96,8 +96,7 @@ def block_figures(gain=0.95, memory=0.01):
         n = k + 1
         figures[f"tap_{n}"] = taps[k]
         figures[f"trip_{n}"] = trips[k]
-        figures[f"plate_high_{n}"] = 0.15 * gain + 0.0007 * n
-        figures[f"plate_low_{n}"] = -0.15 * gain + 0.0007 * n
+    figures["trip_7_shared"] = trips[6] / gain
     for k in range(4):
         n = k + 1
         figures[f"trip_after_{n}"] = trips[k] + memory * model.LSB

@@ -21,7 +21,6 @@ KIT_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_h
 
 LSB = 0.05
 IDEAL = (np.arange(1, 8) - 4) * LSB
-OVERDRIVE_SWING = 0.15
 
 REFP = 1.0
 REFN = 0.8
@@ -157,11 +156,10 @@ def block_parameters(figures, source="block run"):
     trips = series(figures, "trip_", source=source)
     offsets = trips - tap_differences(taps)
 
-    # Each comparator's plates at +-150 mV, all seven together as on the
-    # converter's shared pins, so their mean is the converter's gain.
-    plate_high = series(figures, "plate_high_", source=source)
-    plate_low = series(figures, "plate_low_", source=source)
-    gain = float(np.mean(plate_high - plate_low) / (2 * OVERDRIVE_SWING))
+    # Comparator 7's trip point on its own pins against the converter's
+    # shared pins, where every plate's charge passes through the one source
+    # resistance, gives the gain from the source to the decision.
+    gain = float(trips[6] / take(figures, "trip_7_shared", source))
     if not 0.5 < gain <= 1.0:
         raise MeasurementError(f"{source}: input gain {gain:.6g} is outside 0.5 to 1")
 
@@ -272,6 +270,16 @@ def search(follow, prior=0.0, name="trip"):
 FIRST_HALF = [-1, -1, -1, -1, 2, 1, 0]
 SECOND_HALF = [6, 5, 4, -1, -1, -1, -1]
 
+# With the pins joined every comparator takes comparator 7's input, as in the
+# converter at its top transition.
+SHARED = [6, 6, 6, 6, 6, 6, -1]
+
+
+def bridges(ohms):
+    lines = [".control"]
+    lines += [f"alter @r{side}{k}[resistance] = {ohms:g}" for side in ("bp", "bn") for k in range(1, 8)]
+    return "\n".join(lines + [".endc", ""])
+
 
 def block_deck(memory=True):
     start = """
@@ -298,6 +306,7 @@ set steps = 5
     searches = search(FIRST_HALF, name="trip_first") + search(SECOND_HALF, name="trip_second")
     if memory:
         searches += search(FIRST_HALF, prior=-LSB, name="trip_after")
+    searches += bridges(0.01) + search(SHARED, name="trip_shared") + bridges(1e12)
     combine = """
 .control
 setplot const
@@ -312,6 +321,8 @@ foreach k 0 1 2 3 4 5 6
 end
 let value = trip_second[3]
 echo "trip_4_second = $&value"
+let value = trip_shared[6]
+echo "trip_7_shared = $&value"
 .endc
 """
     if memory:
@@ -329,10 +340,11 @@ end
             + source_text("benches/model/characterise.spice") + "\n.end\n")
 
 
-def converter_deck(centre):
+def converter_deck(centre, repeat=1):
     control = "\n".join([
         ".control", "set num_threads=1", "setplot const", vector_lines("centre", centre),
         vector_lines("follow", [-1] * 7), "set serial = 1", "set prior = 0",
+        f"set repeat = {repeat}",
         "set window = 0.012", "set steps = 6", ".endc", ""])
     finish = """
 .control

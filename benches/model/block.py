@@ -15,10 +15,11 @@ HEAD = """\
 *
 * The block runs of the model. The ladder, bias, phase generator and seven
 * comparators are wired as in the converter, except that each comparator has
-* its own input pair through 7 kOhm, so that each can be searched alone. Seven
-* comparators on one 1 kOhm pin each see the pin's charge at 1/7 of its
-* capacitance, which one comparator on 7 kOhm with 1/7 of the pin's wire load
-* matches. The including deck sets period.
+* its own input pair through 7 kOhm and 1/7 of the pins' wire load, so that
+* each can be searched alone. The bridges rbp and rbn join the seven pins of
+* each side into the converter's shared pins (1 kOhm and the whole wire load)
+* when the deck alters them from 1 TOhm to 10 mOhm. The including deck sets
+* period.
 
 * ------------------------------------------------------------------------------
 * Supplies, references, bias, clock
@@ -68,6 +69,8 @@ def text():
             f"rinn{k}  inn_s{k} inn{k} 7k",
             f"cwinp{k} inp{k} 0 4.3f",
             f"cwinn{k} inn{k} 0 4.3f",
+            f"rbp{k}   inp{k} inp_shared 1e12",
+            f"rbn{k}   inn{k} inn_shared 1e12",
             f"xcomp{k} inp{k} inn{k} tap{k} tap{8 - k} vaz vbn p1e p1eb p1 p1b p2 p2b pl "
             f"t{k} tb{k} vdd 0 comparator",
             f"xld{k}   t{k} 0 0 vdig vdig tl{k} sky130_fd_sc_hd__inv_1",

@@ -5,10 +5,11 @@
 *
 * The block runs of the model. The ladder, bias, phase generator and seven
 * comparators are wired as in the converter, except that each comparator has
-* its own input pair through 7 kOhm, so that each can be searched alone. Seven
-* comparators on one 1 kOhm pin each see the pin's charge at 1/7 of its
-* capacitance, which one comparator on 7 kOhm with 1/7 of the pin's wire load
-* matches. The including deck sets period.
+* its own input pair through 7 kOhm and 1/7 of the pins' wire load, so that
+* each can be searched alone. The bridges rbp and rbn join the seven pins of
+* each side into the converter's shared pins (1 kOhm and the whole wire load)
+* when the deck alters them from 1 TOhm to 10 mOhm. The including deck sets
+* period.
 
 * ------------------------------------------------------------------------------
 * Supplies, references, bias, clock
@@ -66,6 +67,8 @@ rinp1  inp_s1 inp1 7k
 rinn1  inn_s1 inn1 7k
 cwinp1 inp1 0 4.3f
 cwinn1 inn1 0 4.3f
+rbp1   inp1 inp_shared 1e12
+rbn1   inn1 inn_shared 1e12
 xcomp1 inp1 inn1 tap1 tap7 vaz vbn p1e p1eb p1 p1b p2 p2b pl t1 tb1 vdd 0 comparator
 xld1   t1 0 0 vdig vdig tl1 sky130_fd_sc_hd__inv_1
 
@@ -75,6 +78,8 @@ rinp2  inp_s2 inp2 7k
 rinn2  inn_s2 inn2 7k
 cwinp2 inp2 0 4.3f
 cwinn2 inn2 0 4.3f
+rbp2   inp2 inp_shared 1e12
+rbn2   inn2 inn_shared 1e12
 xcomp2 inp2 inn2 tap2 tap6 vaz vbn p1e p1eb p1 p1b p2 p2b pl t2 tb2 vdd 0 comparator
 xld2   t2 0 0 vdig vdig tl2 sky130_fd_sc_hd__inv_1
 
@@ -84,6 +89,8 @@ rinp3  inp_s3 inp3 7k
 rinn3  inn_s3 inn3 7k
 cwinp3 inp3 0 4.3f
 cwinn3 inn3 0 4.3f
+rbp3   inp3 inp_shared 1e12
+rbn3   inn3 inn_shared 1e12
 xcomp3 inp3 inn3 tap3 tap5 vaz vbn p1e p1eb p1 p1b p2 p2b pl t3 tb3 vdd 0 comparator
 xld3   t3 0 0 vdig vdig tl3 sky130_fd_sc_hd__inv_1
 
@@ -93,6 +100,8 @@ rinp4  inp_s4 inp4 7k
 rinn4  inn_s4 inn4 7k
 cwinp4 inp4 0 4.3f
 cwinn4 inn4 0 4.3f
+rbp4   inp4 inp_shared 1e12
+rbn4   inn4 inn_shared 1e12
 xcomp4 inp4 inn4 tap4 tap4 vaz vbn p1e p1eb p1 p1b p2 p2b pl t4 tb4 vdd 0 comparator
 xld4   t4 0 0 vdig vdig tl4 sky130_fd_sc_hd__inv_1
 
@@ -102,6 +111,8 @@ rinp5  inp_s5 inp5 7k
 rinn5  inn_s5 inn5 7k
 cwinp5 inp5 0 4.3f
 cwinn5 inn5 0 4.3f
+rbp5   inp5 inp_shared 1e12
+rbn5   inn5 inn_shared 1e12
 xcomp5 inp5 inn5 tap5 tap3 vaz vbn p1e p1eb p1 p1b p2 p2b pl t5 tb5 vdd 0 comparator
 xld5   t5 0 0 vdig vdig tl5 sky130_fd_sc_hd__inv_1
 
@@ -111,6 +122,8 @@ rinp6  inp_s6 inp6 7k
 rinn6  inn_s6 inn6 7k
 cwinp6 inp6 0 4.3f
 cwinn6 inn6 0 4.3f
+rbp6   inp6 inp_shared 1e12
+rbn6   inn6 inn_shared 1e12
 xcomp6 inp6 inn6 tap6 tap2 vaz vbn p1e p1eb p1 p1b p2 p2b pl t6 tb6 vdd 0 comparator
 xld6   t6 0 0 vdig vdig tl6 sky130_fd_sc_hd__inv_1
 
@@ -120,6 +133,8 @@ rinp7  inp_s7 inp7 7k
 rinn7  inn_s7 inn7 7k
 cwinp7 inp7 0 4.3f
 cwinn7 inn7 0 4.3f
+rbp7   inp7 inp_shared 1e12
+rbn7   inn7 inn_shared 1e12
 xcomp7 inp7 inn7 tap7 tap1 vaz vbn p1e p1eb p1 p1b p2 p2b pl t7 tb7 vdd 0 comparator
 xld7   t7 0 0 vdig vdig tl7 sky130_fd_sc_hd__inv_1
 

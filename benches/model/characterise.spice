@@ -1,30 +1,25 @@
 * ==============================================================================
-* characterise.spice    input gain, decision time and phases
+* characterise.spice    decision time and phases
 * ==============================================================================
-* Runs after lockstep.spice on block.spice, with its trip, and the clock
-* already moved 4 ns earlier. The comparators see six conversions:
-*
-*   0, 1     +150 mV                      plates read at the P1E fall of 1
-*   2, 3     -150 mV                      plates read at the P1E fall of 3
-*   4        5 mV beyond the trip point, on the far side of the next test
-*   5        trip point plus its overdrive, decision time read
-*
-* The plates are the input capacitors' input-side plates, whose difference at
-* the P1E fall is what the capacitors keep. All seven comparators hold one
-* input in 0 to 3, as on the converter's shared pins. In 4 and 5 comparators
-* 5 to 7 take the inputs of 3 to 1, as in the first half of the search, so
-* that comparators 1 to 4 are tested under the tap charge that their trip
-* points were found with. Their overdrives are 1, -1, 10 and -30 mV.
+* Runs after lockstep.spice on block.spice, with its trip, the pins apart and
+* the clock already moved 4 ns earlier. Comparators 1 to 4 see two
+* conversions 5 mV beyond the trip point on the far side of the test, so that
+* T must change, and then the trip point plus an overdrive of 1, -1, 10 and
+* -30 mV, at which the decision time is read. The first conversion starts
+* from the operating point and is not relied on. Comparators 5 to 7 take the
+* inputs of 3 to 1, as in the first half of the search, so that comparators 1
+* to 4 are tested under the tap charge that their trip points were found
+* with.
 
 .control
 setplot const
-let overdrive = vector(7)
+let overdrive = vector(4)
 let overdrive[0] = 0.001
 let overdrive[1] = -0.001
 let overdrive[2] = 0.01
 let overdrive[3] = -0.03
 
-* six levels a comparator
+* three levels a comparator
 foreach k 0 1 2 3 4 5 6
   let tested = $k
   if $k gt 3
@@ -34,65 +29,47 @@ foreach k 0 1 2 3 4 5 6
   if overdrive[tested] lt 0
     let side = -1
   end
-  let levels = vector(6)
-  let levels[0] = 0.15
-  let levels[1] = 0.15
-  let levels[2] = -0.15
-  let levels[3] = -0.15
-  let levels[4] = trip[tested] - side * 0.005
-  let levels[5] = trip[tested] + overdrive[tested]
-  let wave_p = vector(2 + 4 * 5)
-  let wave_n = vector(2 + 4 * 5)
-  let wave_p[1] = 0.9 + levels[0] / 2
-  let wave_n[1] = 0.9 - levels[0] / 2
-  foreach j 1 2 3 4 5
-    let at = first_fall + ($j - 1) * period_s + 3n
-    let wave_p[4 * $j - 2] = at
-    let wave_p[4 * $j - 1] = 0.9 + levels[$j - 1] / 2
-    let wave_p[4 * $j] = at + 0.2n
-    let wave_p[4 * $j + 1] = 0.9 + levels[$j] / 2
-    let wave_n[4 * $j - 2] = at
-    let wave_n[4 * $j - 1] = 0.9 - levels[$j - 1] / 2
-    let wave_n[4 * $j] = at + 0.2n
-    let wave_n[4 * $j + 1] = 0.9 - levels[$j] / 2
-  end
+  let before = trip[tested] - side * 0.005
+  let level = trip[tested] + overdrive[tested]
+  let wave_p = vector(6)
+  let wave_n = vector(6)
+  let wave_p[1] = 0.9 + before / 2
+  let wave_n[1] = 0.9 - before / 2
+  let wave_p[2] = first_fall + period_s + 3n
+  let wave_n[2] = first_fall + period_s + 3n
+  let wave_p[3] = wave_p[1]
+  let wave_n[3] = wave_n[1]
+  let wave_p[4] = first_fall + period_s + 3.2n
+  let wave_n[4] = first_fall + period_s + 3.2n
+  let wave_p[5] = 0.9 + level / 2
+  let wave_n[5] = 0.9 - level / 2
   let index = $k + 1
   alter @vinp{$&index}[pwl] = [ $&wave_p ]
   alter @vinn{$&index}[pwl] = [ $&wave_n ]
 end
 
-let stop_at = first_fall + 6 * period_s - 0.1n
+let stop_at = first_fall + 3 * period_s - 0.1n
 tran 50p $&stop_at
 let half = v(vdd)[0] / 2
 
-* phase edges
-meas tran sample_1 when v(p1e) = half fall = 2
-meas tran sample_3 when v(p1e) = half fall = 4
-meas tran clock_5 when v(clk) = half fall = 6
-meas tran sample_5 when v(p1e) = half fall = 6
-meas tran latch_5 when v(pl) = half rise = 6
-meas tran release_5 when v(pl) = half fall = 6
-meas tran clock_rise_5 when v(clk) = half rise = 6
-if release_5 lt latch_5 or clock_rise_5 lt clock_5 or latch_5 lt clock_5
-  echo "characterise: phase edges of conversion 5 out of order"
+* phase edges of conversion 2
+meas tran clock_1 when v(clk) = half fall = 3
+meas tran sample_1 when v(p1e) = half fall = 3
+meas tran latch_1 when v(pl) = half rise = 3
+meas tran release_1 when v(pl) = half fall = 3
+meas tran clock_rise_1 when v(clk) = half rise = 3
+if release_1 lt latch_1 or clock_rise_1 lt clock_1 or latch_1 lt clock_1 or sample_1 lt clock_1
+  echo "characterise: phase edges of conversion 2 out of order"
   quit 1
 end
-let t_sample = (sample_5 - clock_5) * 1e9
-let t_latch = (latch_5 - clock_5) * 1e9
-let t_release = (release_5 - clock_rise_5) * 1e9
+let t_sample = (sample_1 - clock_1) * 1e9
+let t_latch = (latch_1 - clock_1) * 1e9
+let t_release = (release_1 - clock_rise_1) * 1e9
+echo "t_sample = $&t_sample"
+echo "t_latch = $&t_latch"
+echo "t_release = $&t_release"
 
-* every comparator
-let plate_high = vector(7)
-let plate_low = vector(7)
-let decision = vector(7)
-foreach k 0 1 2 3 4 5 6
-  let index = $k + 1
-  let plates = v(xcomp{$&index}.xsampler_xp) - v(xcomp{$&index}.xsampler_xn)
-  meas tran plate_value find plates at = sample_1
-  let plate_high[$k] = plate_value
-  meas tran plate_value find plates at = sample_3
-  let plate_low[$k] = plate_value
-end
+* decision times
 foreach k 0 1 2 3
   let index = $k + 1
   let output = v(t{$&index})
@@ -102,27 +79,11 @@ foreach k 0 1 2 3
   else
     meas tran decided when output = half fall = last
   end
-  if decided lt latch_5 or decided gt release_5
-    echo "characterise: T$&index made no decision in conversion 5's latch window"
+  if decided lt latch_1 or decided gt release_1
+    echo "characterise: T$&index made no decision in conversion 2's latch window"
     quit 1
   end
-  let decision[$k] = (decided - latch_5) * 1e9
-end
-
-* results, one "name = value" line each
-echo "t_sample = $&t_sample"
-echo "t_latch = $&t_latch"
-echo "t_release = $&t_release"
-foreach k 0 1 2 3 4 5 6
-  let index = $k + 1
-  let value = plate_high[$k]
-  echo "plate_high_$&index = $&value"
-  let value = plate_low[$k]
-  echo "plate_low_$&index = $&value"
-end
-foreach k 0 1 2 3
-  let index = $k + 1
-  let value = decision[$k]
+  let value = (decided - latch_1) * 1e9
   echo "decision_$&index = $&value"
   let value = overdrive[$k]
   echo "overdrive_$&index = $&value"

@@ -19,12 +19,17 @@
 * keeps its own state, and every trial carries all seven.
 *
 * As in the lone search, the clock and the input steps are moved 4 ns
-* earlier (once, where the file is included more than once), and each level is read 0.1 ns before the falling CLK edge after its
+* earlier. Where the file is included more than once, only the first
+* inclusion resets the circuit and moves the clock, because a reset undoes
+* every alter, the bridges of the pins among them. Then and each level is read 0.1 ns before the falling CLK edge after its
 * sample, where the encoder captures it. Inputs change 3 ns after a falling
 * edge, in the amplify phase.
 
 .control
-reset
+if $?clock_moved
+else
+  reset
+end
 setplot const
 let clock = @vclk[pulse]
 if length(clock) ne 7
@@ -92,29 +97,36 @@ dowhile finished eq 0
 
 * one transient
   if $serial eq 1
-    let levels = vector(8)
+    let count_levels = 1 + 7 * $repeat
+    let levels = vector(count_levels)
     let levels[0] = tried[0]
     foreach k 0 1 2 3 4 5 6
-      let levels[$k + 1] = tried[$k]
+      foreach r 1 2
+        if $r le $repeat
+          let levels[$k * $repeat + $r] = tried[$k]
+        end
+      end
     end
-    let wave_p = vector(2 + 4 * 7)
-    let wave_n = vector(2 + 4 * 7)
+    let wave_p = vector(2 + 4 * (count_levels - 1))
+    let wave_n = vector(2 + 4 * (count_levels - 1))
     let wave_p[1] = 0.9 + levels[0] / 2
     let wave_n[1] = 0.9 - levels[0] / 2
-    foreach j 1 2 3 4 5 6 7
-      let at = first_fall + ($j - 1) * period_s + 3n
-      let wave_p[4 * $j - 2] = at
-      let wave_p[4 * $j - 1] = 0.9 + levels[$j - 1] / 2
-      let wave_p[4 * $j] = at + 0.2n
-      let wave_p[4 * $j + 1] = 0.9 + levels[$j] / 2
-      let wave_n[4 * $j - 2] = at
-      let wave_n[4 * $j - 1] = 0.9 - levels[$j - 1] / 2
-      let wave_n[4 * $j] = at + 0.2n
-      let wave_n[4 * $j + 1] = 0.9 - levels[$j] / 2
+    let j = 1
+    dowhile j lt count_levels
+      let at = first_fall + (j - 1) * period_s + 3n
+      let wave_p[4 * j - 2] = at
+      let wave_p[4 * j - 1] = 0.9 + levels[j - 1] / 2
+      let wave_p[4 * j] = at + 0.2n
+      let wave_p[4 * j + 1] = 0.9 + levels[j] / 2
+      let wave_n[4 * j - 2] = at
+      let wave_n[4 * j - 1] = 0.9 - levels[j - 1] / 2
+      let wave_n[4 * j] = at + 0.2n
+      let wave_n[4 * j + 1] = 0.9 - levels[j] / 2
+      let j = j + 1
     end
     alter @vinp[pwl] = [ $&wave_p ]
     alter @vinn[pwl] = [ $&wave_n ]
-    let stop_at = first_fall + 8 * period_s - 0.1n
+    let stop_at = first_fall + count_levels * period_s - 0.1n
   else
     foreach k 0 1 2 3 4 5 6
       let before = tried[$k] + $prior
@@ -144,7 +156,7 @@ dowhile finished eq 0
   foreach k 0 1 2 3 4 5 6
     let index = $k + 1
     if $serial eq 1
-      let read_at = first_fall + ($k + 2) * period_s - 0.1n
+      let read_at = first_fall + (($k + 1) * $repeat + 1) * period_s - 0.1n
     else
       let read_at = stop_at
     end
