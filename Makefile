@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all kit netlists layout layout-plot extract ramp crossings offset-compare test clean
+.PHONY: all kit netlists cosim layout layout-plot extract ramp crossings offset-compare test clean
 
-all: netlists build/netlist/comparator.spice
+all: netlists build/netlist/comparator.spice cosim
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -41,6 +41,27 @@ build/netlist/%.spice: xschem/%.sch | kit
 build/netlist/comparator.spice: netlist/comparator.spice build/netlist/sampler.spice \
                                 build/netlist/preamp.spice build/netlist/latch.spice
 	cat $^ > $@
+
+# ------------------------------------------------------------------------------
+# Encoder library for d_cosim
+# ------------------------------------------------------------------------------
+# vlnggen names the library after the first argument ending in .v, so the
+# wrapper is copied under that name. It exits 0 when Verilator or the compiler
+# fails, so the library must have been written anew.
+
+COSIM := build/cosim/encoder_cosim.so
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/encoder.sv rtl/encoder_cosim.sv
+	@for tool in ngspice verilator g++; do command -v $$tool >/dev/null \
+	  || { echo "make: $$tool is not installed" >&2; exit 1; }; done
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cp rtl/encoder_cosim.sv $(@D)/encoder_cosim.v
+	cd $(@D) && ngspice vlnggen -- --top-module wolvane_encoder_cosim \
+	  $(abspath rtl/encoder.sv) encoder_cosim.v < /dev/null > vlnggen.log 2>&1
+	@[ -s $@ ] || { echo "make: vlnggen wrote no $@, see $(@D)/vlnggen.log" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Comparator layout

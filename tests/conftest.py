@@ -68,7 +68,7 @@ def ramp_samples(widths, step):
 
 
 def ramp_bench(values, thresholds, lead=0, lead_code=None, vdd=1.8, period=10e-9,
-               valid=(0.6, 1.1), pin_gain=0.95, pin_lag=-0.8e-3):
+               valid=(0.6, 1.1), pin_gain=0.95, pin_lag=-0.8e-3, register=1, output=None):
     values = np.asarray(values, dtype=float)
     thresholds = np.asarray(thresholds, dtype=float)
     bits = len(thresholds)
@@ -109,6 +109,21 @@ def ramp_bench(values, thresholds, lead=0, lead_code=None, vdd=1.8, period=10e-9
                            (drop - EDGE / 2, vdd), (drop + EDGE / 2, 0.0)]
         points.append((end, 0.0))
         signals[f"v(t{k})"] = [points]
+
+    # encoder output, registered at falling edge n + register and held to the
+    # next, from reset at 0; output replaces the codes that it registers
+    registered = codes if output is None else np.asarray(output)
+    width = int(np.log2(bits + 1))
+    for k in range(width):
+        points = [(0.0, 0.0)]
+        level = 0.0
+        for fall, code in zip(falls[register:], registered):
+            new = vdd * ((int(code) >> k) & 1)
+            if new != level:
+                points += [(fall + EDGE / 2, level), (fall + 3 * EDGE / 2, new)]
+                level = new
+        points.append((end, level))
+        signals[f"v(d{k})"] = [points]
 
     # The core draws 1 mA plus a 10 mA latch pulse for 0.1 period in every kept
     # conversion and 50 mA outside them. The analog supply draws 0.5 mA.

@@ -7,7 +7,7 @@ import shutil
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ramp_bench, ramp_samples
 
 FIGURE = re.compile(r"^[a-z0-9_]+ = -?[0-9]+(\.[0-9]+)?$")
 RAMP   = ["ramp", "--file", "ramp_case.txt", "--skip", "2"]
@@ -35,9 +35,13 @@ def test_ramp_figures(run_post):
     transitions = [-150, -87.5, -75, -25, 25, 100, 150]
     assert list(figures) == (["codes", "dnl_lsb", "transition_error_mv"]
                              + [f"transition_{k}_mv" for k in range(1, 8)]
-                             + ["conversions", "power_mw"])
+                             + ["conversions", "t_setup_margin_ns", "t_hold_margin_ns",
+                                "code_mismatches", "power_mw"])
     assert figures["codes"] == 8
     assert figures["conversions"] == 32
+    assert figures["t_setup_margin_ns"] == pytest.approx(4, abs=1e-6)
+    assert figures["t_hold_margin_ns"] == pytest.approx(1, abs=1e-6)
+    assert figures["code_mismatches"] == 0
     assert figures["dnl_lsb"] == pytest.approx(0.75, abs=1e-6)
     assert figures["transition_error_mv"] == pytest.approx(25, abs=1e-5)
     for k, level in enumerate(transitions, 1):
@@ -78,6 +82,96 @@ def test_ramp_reads_absolute_path(run_post, tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Encoder output and capture margins
+# ------------------------------------------------------------------------------
+# The thermometer of these runs is valid from 0.8 to 1.3 periods after its
+# sampling edge, so setup is 2 ns and hold 3 ns at 10 ns.
+
+WIDTHS = [50, 55, 20, 50, 50, 75, 50, 50]
+OUTPUT = ["ramp", "--file", "ramp.txt"]
+
+
+def encoder_run(write_wrdata, change=None, **options):
+    columns, _ = ramp_bench(*ramp_samples(WIDTHS, 1e-3), valid=(0.8, 1.3), **options)
+    if change:
+        change(columns)
+    return write_wrdata("ramp.txt", columns).parent
+
+
+def test_ramp_encoder_figures(run_post, write_wrdata):
+    completed, figures = run_post(OUTPUT, encoder_run(write_wrdata))
+    assert completed.returncode == 0, completed.stderr
+    assert figures["codes"] == 8
+    assert figures["conversions"] == 400
+    assert figures["dnl_lsb"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["transition_3_mv"] == pytest.approx(-75, abs=1e-5)
+    assert figures["t_setup_margin_ns"] == pytest.approx(2, abs=1e-5)
+    assert figures["t_hold_margin_ns"] == pytest.approx(3, abs=1e-5)
+    assert figures["code_mismatches"] == 0
+    assert completed.stderr == ""
+
+
+def test_ramp_output_a_cycle_late(run_post, write_wrdata):
+    completed, figures = run_post(OUTPUT, encoder_run(write_wrdata, register=2))
+    assert completed.returncode == 0, completed.stderr
+    assert figures["transition_3_mv"] == pytest.approx(-74, abs=1e-5)
+    assert figures["code_mismatches"] == 7
+    assert "7 conversions where D differs" in completed.stderr
+
+
+def test_ramp_code_bits_in_given_order(run_post, write_wrdata):
+    completed, figures = run_post(OUTPUT + ["--code", "v(d2),v(d1),v(d0)"],
+                                  encoder_run(write_wrdata))
+    assert completed.returncode == 0, completed.stderr
+    assert figures["code_mismatches"] == 205
+
+
+def scale(name, factor):
+    def change(columns):
+        columns[name] = columns[name] * factor
+    return change
+
+
+def drop(name):
+    def change(columns):
+        del columns[name]
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop("v(d0)"), "code columns missing: v(d0)"),
+    (drop("v(t5)"), "thermometer columns missing: v(t5)"),
+    (scale("v(d1)", 0.5), "neither near 0 nor near 1.8 V"),
+    (scale("v(d2)", 0.0), "v(d2) never changes"),
+])
+def test_ramp_encoder_refusals(run_post, write_wrdata, change, message):
+    completed, _ = run_post(OUTPUT, encoder_run(write_wrdata, change))
+    assert_failed(completed)
+    assert message in completed.stderr
+
+
+def test_ramp_stuck_thermometer_bit_shows_as_mismatches(run_post, write_wrdata):
+    completed, figures = run_post(OUTPUT, encoder_run(write_wrdata, scale("v(t3)", 0.0)))
+    assert completed.returncode == 0, completed.stderr
+    assert figures["codes"] == 8
+    assert figures["code_mismatches"] == 275
+    assert "275 conversions where D differs" in completed.stderr
+
+
+def test_ramp_garbled_output_column_fails(run_post, write_wrdata):
+    path = encoder_run(write_wrdata) / "ramp.txt"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(d1)")
+    fields = lines[500].split()
+    fields[column] = "1.8V"
+    lines[500] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    completed, _ = run_post(OUTPUT, path.parent)
+    assert_failed(completed)
+    assert ":501: non-numeric field '1.8V'" in completed.stderr
+
+
+# ------------------------------------------------------------------------------
 # Ramp referred to the source
 # ------------------------------------------------------------------------------
 # In ramp_source.txt the pins carry 0.96 of the source difference less 0.6 mV,
@@ -94,8 +188,9 @@ def test_ramp_source_known_answer(run_post):
     transitions = [-140, -90, -40, 0, 60, 110, 150]
     assert list(figures) == (["codes", "dnl_lsb", "transition_error_mv"]
                              + [f"transition_{k}_mv" for k in range(1, 8)]
-                             + ["conversions", "input_gain_loss_pct", "input_resistance_kohm",
-                                "power_mw"])
+                             + ["conversions", "t_setup_margin_ns", "t_hold_margin_ns",
+                                "code_mismatches", "input_gain_loss_pct",
+                                "input_resistance_kohm", "power_mw"])
     assert figures["codes"] == 8
     assert figures["conversions"] == 40
     assert figures["dnl_lsb"] == pytest.approx(7 / 29, abs=1e-6)

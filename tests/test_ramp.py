@@ -2,6 +2,8 @@
 # test_ramp.py    ramp sampling, DNL and transition tests
 # ==============================================================================
 
+import re
+
 import numpy as np
 import pytest
 
@@ -95,10 +97,10 @@ def test_bits_are_high_above_half_supply(scale, works):
         columns[f"v(t{k})"] = columns[f"v(t{k})"] * scale
     wave = Waveform.from_columns(columns)
     if works:
-        np.testing.assert_allclose(measure_ramp(wave, 1.8).transitions, TRANSITIONS,
-                                   rtol=0, atol=1e-9)
+        result = measure_ramp(wave, 1.8)
+        np.testing.assert_array_equal(result.ones, result.codes)
     else:
-        with pytest.raises(MeasurementError, match="transition 1 lies above"):
+        with pytest.raises(MeasurementError, match="no thermometer output crosses vdd/2"):
             measure_ramp(wave, 1.8)
 
 
@@ -113,6 +115,112 @@ def test_missing_inner_code():
 
 def test_dnl_without_inner_codes():
     np.testing.assert_array_equal(code_density_dnl([0, 0, 7, 7]), [-1] * 6)
+
+
+# ------------------------------------------------------------------------------
+# Encoder output
+# ------------------------------------------------------------------------------
+
+def test_codes_come_from_the_encoder_output():
+    values, thresholds = ramp_samples(WIDTHS, STEP)
+    codes = (values[:, None] >= thresholds[None, :]).sum(axis=1)
+    output = codes.copy()
+    output[[10, 299]] = [2, 6]
+    columns, _ = ramp_bench(values, thresholds, output=output)
+    result = measure_ramp(Waveform.from_columns(columns), 1.8)
+
+    np.testing.assert_array_equal(result.codes, output)
+    np.testing.assert_array_equal(result.ones, codes)
+    assert result.mismatches == 2
+    np.testing.assert_array_equal(result.counts, [49, 55, 21, 50, 50, 74, 51, 50])
+
+
+def test_output_registered_a_cycle_late_shifts_the_transitions():
+    wave, _ = bench(register=2)
+    result = measure_ramp(wave, 1.8)
+    np.testing.assert_allclose(result.transitions - TRANSITIONS, STEP, rtol=0, atol=1e-9)
+    assert result.mismatches == 7
+
+
+def test_swapped_code_bits_give_other_codes():
+    wave, expected = bench()
+    result = measure_ramp(wave, 1.8, code=["v(d2)", "v(d1)", "v(d0)"])
+    swapped = [0, 4, 2, 6, 1, 5, 3, 7]
+    np.testing.assert_array_equal(result.codes, np.take(swapped, expected["codes"]))
+    assert result.mismatches == 55 + 50 + 50 + 50
+
+
+@pytest.mark.parametrize("bit, scale", [("v(d1)", 0.5), ("v(d0)", 0.85), ("v(d2)", 1.15)])
+def test_output_between_the_rails_fails(bit, scale):
+    columns, _ = ramp_bench(*ramp_samples(WIDTHS, STEP))
+    columns[bit] = columns[bit] * scale
+    with pytest.raises(MeasurementError, match=rf"{re.escape(bit)} is .* neither near 0 nor"):
+        measure_ramp(Waveform.from_columns(columns), 1.8)
+
+
+def test_output_bit_that_never_changes_fails():
+    columns, _ = ramp_bench(*ramp_samples(WIDTHS, STEP))
+    columns["v(d2)"] = np.zeros_like(columns["v(d2)"])
+    with pytest.raises(MeasurementError, match=r"v\(d2\) never changes"):
+        measure_ramp(Waveform.from_columns(columns), 1.8)
+
+
+def test_missing_code_columns_fail():
+    columns, _ = ramp_bench(*ramp_samples(WIDTHS, STEP))
+    del columns["v(d1)"]
+    with pytest.raises(MeasurementError, match=r"code columns missing: v\(d1\)"):
+        measure_ramp(Waveform.from_columns(columns), 1.8)
+
+
+def test_wrong_code_count_fails():
+    wave, _ = bench()
+    with pytest.raises(MeasurementError, match="2 code columns given, 3 needed"):
+        measure_ramp(wave, 1.8, code=["v(d0)", "v(d1)"])
+
+
+def test_data_ending_before_the_last_reading_fails():
+    columns, expected = ramp_bench(*ramp_samples(WIDTHS, STEP))
+    keep = columns["time"] <= expected["falls"][-1] + 4e-9
+    wave = Waveform.from_columns({name: column[keep] for name, column in columns.items()})
+    with pytest.raises(MeasurementError, match="before the last code is read"):
+        measure_ramp(wave, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Capture margins
+# ------------------------------------------------------------------------------
+# The bench's thermometer is valid from valid[0] to valid[1] periods after its
+# sampling edge, so setup is 1 - valid[0] periods and hold valid[1] - 1.
+
+@pytest.mark.parametrize("valid, period, setup, hold", [
+    ((0.6, 1.1), 10e-9, 4.0e-9, 1.0e-9),
+    ((0.8, 1.3), 10e-9, 2.0e-9, 3.0e-9),
+    ((0.6, 1.1), 8e-9, 3.2e-9, 0.8e-9),
+])
+def test_capture_margins(valid, period, setup, hold):
+    wave, _ = bench(valid=valid, period=period)
+    result = measure_ramp(wave, 1.8)
+    assert result.setup_margin == pytest.approx(setup, abs=1e-15)
+    assert result.hold_margin == pytest.approx(hold, abs=1e-15)
+    assert result.mismatches == 0
+
+
+def test_any_thermometer_glitch_sets_the_margins():
+    columns, expected = ramp_bench(*ramp_samples(WIDTHS, STEP))
+    edge = expected["falls"][200]
+    t = columns["time"]
+    glitches = [(edge - 0.7e-9, edge - 0.3e-9), (edge + 0.2e-9, edge + 0.6e-9)]
+    times = sorted(set(t) | {at + side for pair in glitches for at in pair for side in (-5e-11, 5e-11)})
+    grid = np.array(times)
+    columns = {name: np.interp(grid, t, column) if name != "time" else grid
+               for name, column in columns.items()}
+    for start, stop in glitches:
+        columns["v(t7)"] = columns["v(t7)"] + np.interp(
+            grid, [start - 5e-11, start + 5e-11, stop - 5e-11, stop + 5e-11], [0, 1.8, 1.8, 0])
+    result = measure_ramp(Waveform.from_columns(columns), 1.8)
+    assert result.setup_margin == pytest.approx(0.3e-9, abs=1e-15)
+    assert result.hold_margin == pytest.approx(0.2e-9, abs=1e-15)
+    assert result.mismatches == 0
 
 
 # ------------------------------------------------------------------------------

@@ -11,7 +11,7 @@ import numpy as np
 
 from wolvane.kickback import tap_kick
 from wolvane.power import average_power_mw
-from wolvane.ramp import input_loading, measure_ramp, thermometer_names
+from wolvane.ramp import code_names, input_loading, measure_ramp, thermometer_names
 from wolvane.timing import decision_time
 from wolvane.waveform import MeasurementError, read
 
@@ -96,9 +96,10 @@ def figure(name, value):
 def ramp(options):
     vdd = supply_voltage(options.vdd)
     therm = options.therm or thermometer_names(options.bits)
+    code = options.code or code_names(options.bits)
     wave = load(options.file)
     result = measure_ramp(wave, vdd, clk=options.clk, vinp=options.vinp, vinn=options.vinn,
-                          therm=therm, skip=options.skip, bits=options.bits,
+                          therm=therm, code=code, skip=options.skip, bits=options.bits,
                           lsb=options.lsb_mv * 1e-3)
 
     figures = [
@@ -109,6 +110,9 @@ def ramp(options):
     for k, level in enumerate(result.transitions, 1):
         figures.append(figure(f"transition_{k}_mv", level * 1e3))
     figures.append(figure("conversions", result.conversions))
+    figures.append(figure("t_setup_margin_ns", result.setup_margin * 1e9))
+    figures.append(figure("t_hold_margin_ns", result.hold_margin * 1e9))
+    figures.append(figure("code_mismatches", result.mismatches))
 
     if options.pins:
         loading = input_loading(wave, result.sample_edges, (options.vinp, options.vinn),
@@ -123,6 +127,9 @@ def ramp(options):
 
     if result.bubbles:
         print(f"ramp: {result.bubbles} conversions with thermometer bubbles", file=sys.stderr)
+    if result.mismatches:
+        print(f"ramp: {result.mismatches} conversions where D differs from the ones in T",
+              file=sys.stderr)
     return figures
 
 
@@ -158,7 +165,7 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     command = commands.add_parser("ramp", allow_abbrev=False,
-                                  help="codes, DNL, transitions and power of a ramp run")
+                                  help="codes, DNL, transitions, margins and power of a ramp run")
     command.add_argument("--file", required=True)
     command.add_argument("--clk", default="v(clk)")
     command.add_argument("--vinp", default="v(vinp_s)",
@@ -171,6 +178,8 @@ def parser():
                          help="source resistance of each input (default 1 kOhm)")
     command.add_argument("--therm", type=name_list, default=None,
                          help="thermometer columns, lowest first (default v(t1) to v(t7))")
+    command.add_argument("--code", type=name_list, default=None,
+                         help="encoder output columns, lowest bit first (default v(d0) to v(d2))")
     command.add_argument("--supply", type=supply_pair, action="append", default=[],
                          metavar="VOLTAGE:CURRENT")
     command.add_argument("--skip", type=int, default=0)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# ramp.py    codes, DNL and transitions from a sampled ramp
+# ramp.py    codes, DNL, transitions and capture margins of a ramp
 # ==============================================================================
 
 from dataclasses import dataclass
@@ -13,10 +13,15 @@ def thermometer_names(bits=3):
     return [f"v(t{k})" for k in range(1, 2 ** bits)]
 
 
+def code_names(bits=3):
+    return [f"v(d{k})" for k in range(bits)]
+
+
 @dataclass
 class RampResult:
     samples:       np.ndarray
     codes:         np.ndarray
+    ones:          np.ndarray
     sample_edges:  np.ndarray
     capture_edges: np.ndarray
     counts:        np.ndarray
@@ -25,10 +30,19 @@ class RampResult:
     ideal:         np.ndarray
     step:          float
     bubbles:       int
+    setup_margin:  float
+    hold_margin:   float
 
     @property
     def conversions(self):
         return len(self.codes)
+
+    # A conversion whose D differs from the ones counted in T at the capture
+    # edge had a bubble that the encoder corrected to another count, or a T
+    # crossing so near the edge that the register and the reading disagree.
+    @property
+    def mismatches(self):
+        return int(np.count_nonzero(self.codes != self.ones))
 
     @property
     def distinct_codes(self):
@@ -54,20 +68,55 @@ class RampResult:
 # ------------------------------------------------------------------------------
 # Sampling
 # ------------------------------------------------------------------------------
-# Conversion n samples the input at falling edge n and is read at edge n + 1,
-# where the encoder captures it. The last edge only closes a conversion.
+# Conversion n samples the input at falling edge n, and the encoder registers
+# it at edge n + 1 (the capture edge). D is read half a period later, while
+# the register still holds it. The last edge only closes a conversion.
+
+@dataclass
+class Conversions:
+    samples:       np.ndarray
+    codes:         np.ndarray
+    ones:          np.ndarray
+    sample_edges:  np.ndarray
+    capture_edges: np.ndarray
+    bubbles:       int
+
+
+def output_codes(wave, names, times, vdd):
+    levels = np.array([np.interp(times, wave.time, bit) for bit in wave.columns(names)])
+
+    # A D bit between the rails at the reading instant means the bridge or the
+    # reading instant is wrong, and rounding it would hide that.
+    near = np.minimum(np.abs(levels), np.abs(levels - vdd)) <= 0.1 * vdd
+    if not np.all(near):
+        bit, index = np.argwhere(~near)[0]
+        raise MeasurementError(
+            f"{wave.source}: {names[bit]} is {levels[bit, index]:.4g} V at "
+            f"{times[index]:.6g} s, neither near 0 nor near {vdd:g} V")
+
+    high = levels > vdd / 2
+    for name, bit in zip(names, high):
+        if np.all(bit == bit[0]):
+            raise MeasurementError(f"{wave.source}: {name} never changes over the ramp")
+    weights = 2 ** np.arange(len(names))
+    return (weights[:, None] * high).sum(axis=0)
+
 
 def sample_conversions(wave, vdd, clk="v(clk)", vinp="v(vinp_s)", vinn="v(vinn_s)",
-                       therm=None, skip=0, bits=3):
+                       therm=None, code=None, skip=0, bits=3):
     if bits < 2:
         raise MeasurementError(f"a ramp test needs at least two bits (got {bits})")
     therm = list(therm) if therm is not None else thermometer_names(bits)
+    code = list(code) if code is not None else code_names(bits)
     if len(therm) != 2 ** bits - 1:
         raise MeasurementError(
             f"{len(therm)} thermometer columns given, {2 ** bits - 1} needed for {bits} bits")
-    missing = [name for name in therm if name not in wave]
-    if missing:
-        raise MeasurementError(f"{wave.source}: thermometer columns missing: {', '.join(missing)}")
+    if len(code) != bits:
+        raise MeasurementError(f"{len(code)} code columns given, {bits} needed for {bits} bits")
+    for kind, names in (("thermometer", therm), ("code", code)):
+        missing = [name for name in names if name not in wave]
+        if missing:
+            raise MeasurementError(f"{wave.source}: {kind} columns missing: {', '.join(missing)}")
     if not vdd > 0:
         raise MeasurementError(f"supply voltage must be positive (got {vdd})")
     if skip < 0:
@@ -85,10 +134,17 @@ def sample_conversions(wave, vdd, clk="v(clk)", vinp="v(vinp_s)", vinn="v(vinn_s
             f"{wave.source}: {max(len(edges) - 1, 0)} conversions, "
             f"fewer than two left after skipping {skip}")
 
+    readings = capture_edges + np.median(np.diff(edges)) / 2
+    if readings[-1] > t[-1]:
+        raise MeasurementError(
+            f"{wave.source}: data end at {t[-1]:.6g} s, before the last code is read "
+            f"at {readings[-1]:.6g} s")
+
     samples = np.interp(sample_edges, t, positive - negative)
+    codes = output_codes(wave, code, readings, vdd)
     levels = np.array([np.interp(capture_edges, t, bit) for bit in thermometer])
     high = levels > vdd / 2
-    codes = high.sum(axis=0)
+    ones = high.sum(axis=0)
 
     # With the input columns swapped the codes fall as the input rises, which
     # the code density alone would not show on a symmetric ramp.
@@ -96,9 +152,36 @@ def sample_conversions(wave, vdd, clk="v(clk)", vinp="v(vinp_s)", vinn="v(vinn_s
         raise MeasurementError(
             f"{wave.source}: codes fall as {vinp} - {vinn} rises; are the input columns swapped?")
 
-    expected = np.arange(len(therm))[:, None] < codes[None, :]
+    expected = np.arange(len(therm))[:, None] < ones[None, :]
     bubbles = int(np.count_nonzero(np.any(high != expected, axis=0)))
-    return samples, codes, sample_edges, capture_edges, bubbles
+    return Conversions(samples=samples, codes=codes, ones=ones, sample_edges=sample_edges,
+                       capture_edges=capture_edges, bubbles=bubbles)
+
+
+# ------------------------------------------------------------------------------
+# Capture margins
+# ------------------------------------------------------------------------------
+# Setup runs from the last vdd/2 crossing of any T before a capture edge to
+# that edge, hold from the edge to the next crossing after it. An edge with no
+# crossing on one side sets no bound on that side.
+
+def capture_margins(t, thermometer, capture_edges, vdd):
+    changes = np.sort(np.concatenate(
+        [crossings(t, bit, vdd / 2, "either") for bit in thermometer]))
+    capture_edges = np.asarray(capture_edges, dtype=float)
+
+    before = np.searchsorted(changes, capture_edges, side="right")
+    bounded = before > 0
+    if not np.any(bounded):
+        raise MeasurementError("no thermometer output crosses vdd/2 before a capture edge")
+    setup = capture_edges[bounded] - changes[before[bounded] - 1]
+
+    after = np.searchsorted(changes, capture_edges, side="left")
+    bounded = after < len(changes)
+    if not np.any(bounded):
+        raise MeasurementError("no thermometer output crosses vdd/2 after a capture edge")
+    hold = changes[after[bounded]] - capture_edges[bounded]
+    return float(setup.min()), float(hold.min())
 
 
 # ------------------------------------------------------------------------------
@@ -160,23 +243,27 @@ def ideal_transitions(bits=3, lsb=0.05):
 # ------------------------------------------------------------------------------
 
 def measure_ramp(wave, vdd, clk="v(clk)", vinp="v(vinp_s)", vinn="v(vinn_s)", therm=None,
-                 skip=0, bits=3, lsb=0.05):
+                 code=None, skip=0, bits=3, lsb=0.05):
     if not lsb > 0:
         raise MeasurementError(f"LSB must be positive (got {lsb})")
-    samples, codes, sample_edges, capture_edges, bubbles = sample_conversions(
-        wave, vdd, clk, vinp, vinn, therm, skip, bits)
-    transitions, step = transition_levels(samples, codes, bits)
+    conversions = sample_conversions(wave, vdd, clk, vinp, vinn, therm, code, skip, bits)
+    transitions, step = transition_levels(conversions.samples, conversions.codes, bits)
+    therm = list(therm) if therm is not None else thermometer_names(bits)
+    setup, hold = capture_margins(wave.time, wave.columns(therm), conversions.capture_edges, vdd)
     return RampResult(
-        samples=samples,
-        codes=codes,
-        sample_edges=sample_edges,
-        capture_edges=capture_edges,
-        counts=code_counts(codes, bits),
-        dnl=code_density_dnl(codes, bits),
+        samples=conversions.samples,
+        codes=conversions.codes,
+        ones=conversions.ones,
+        sample_edges=conversions.sample_edges,
+        capture_edges=conversions.capture_edges,
+        counts=code_counts(conversions.codes, bits),
+        dnl=code_density_dnl(conversions.codes, bits),
         transitions=transitions,
         ideal=ideal_transitions(bits, lsb),
         step=step,
-        bubbles=bubbles,
+        bubbles=conversions.bubbles,
+        setup_margin=setup,
+        hold_margin=hold,
     )
 
 
