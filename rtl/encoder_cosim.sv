@@ -7,9 +7,9 @@ module wolvane_encoder_cosim (
   output logic [2:0] code
 );
 
-  // vlnggen sorts the ports of the top module by name, so the encoder's are
-  // packed into one input vector. The d_cosim shim takes the first node of a
-  // vector as its top bit (clk here, and code[2] on the output).
+  // vlnggen takes the ports in the order of Verilator's model header, which
+  // need not be the module's, so there is one vector each way. The d_cosim
+  // shim maps the first node of a vector to its top bit (clk, and code[2]).
 
   wolvane_encoder encoder (
     .clk   (pins[8]),
