@@ -14,12 +14,13 @@ C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=VSS}
 
 T {bench diode} 400 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=Md L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=Md L=0.5 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l1 lab=IBIAS}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l2 lab=IBIAS}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l4 lab=VSS}
-T {4/0.5 diode for the 20 uA bench current.} 400 60 0 0 0.2 0.2 {}
+T {5/0.5 diode for the 20 uA bench current.
+The 15/0.5 tails mirror 60 uA from it.} 400 60 0 0 0.2 0.2 {}
 
 T {VBN filter} 900 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=Rf W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}

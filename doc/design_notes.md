@@ -164,3 +164,18 @@ The ramp at tt read 2.98 mW on the schematic of the first cut and 4.02 mW with t
 ## 18. Extracted runs 2.8 times slower than the schematic
 
 Magic writes every finger of a multi-finger device as its own transistor, so the extracted comparator held 114 transistors against the schematic's 42. The first ramp at tt on it took 606 s, against 216 s for the slowest ramp of the first cut on the schematic (ff_cold), which put the whole sign-off near 140 CPU minutes by estimate. The benches now take the extracted netlist with parallel fingers joined (`layout/merge_fingers.py`, through the `extracted` key of the comparator's cell), which keeps every capacitor, drops the shorted dummies and gives each joined device one mismatch draw of its whole area. A 200 ns ramp at tt in a copy of the run deck took 22 s joined against 53 s as Magic wrote it.
+
+## 19. Preamplifier tails cut to 60 uA for power
+
+The bench diode of the bias cell is now 5/0.5 in place of 4/0.5, so each preamplifier tail carries 60 uA in place of 75 uA and the VAZ replica follows at half a tail. The ramp at tt reads 3.546 mW against 4.018 mW before, and the specification allows 3.6 mW. The phase generator was left as it was, because its seven final stages draw 1.40 of its 1.61 mW at tt and short-circuit current is at most 2.9% of any stage's supply charge (scratch copy of the phase_timing deck with a supply source on each final stage), so its power is the charge of the lines and switch gates.
+
+The lower current costs gain. The following table gives the figures that the tail current bears on, from single-corner runs at 82f3e4f with each diode unless a figure names another run.
+
+| Figure | Corner | 4/0.5 diode | 5/0.5 diode |
+|---|---|---|---|
+| Gain at PL, 10 offset samples | ss_hot_lowrc | 3.03 to 3.37 | 2.26 to 2.53 |
+| Offset sigma, same 10 samples | ss_hot_lowrc | 1.46 mV | 1.97 mV |
+| Decision time | ss_cold | 1.63 ns (whole run at 6b3b452) | 1.77 ns |
+| Input memory | ss_cold | 2.81 mV (whole run at 6b3b452) | 2.81 mV |
+
+The offset grew by a factor of 1.35 on the same seeds, which would take the 30-sample figure of 2.08 mV at ss_hot_lowrc to about 2.8 mV against the 3 mV of the row. That figure has not been run with 30 samples. The runs and their commands are kept in the attempt record titled power, attempt 1.
