@@ -65,6 +65,9 @@ cwpl   pl   0 25f
 set num_threads=1
 save v(vdd) v(clk) v(p1e) v(p1eb) v(p1) v(p1b) v(p2) v(p2b) v(pl) i(vdd)
 tran 5p 42n uic
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt v(clk) v(p1e) v(p1) v(p2) v(pl)
 
 let vh  = 0.5*mean(v(vdd))
 let vlo = 0.1*mean(v(vdd))

@@ -403,6 +403,8 @@ def block_figures(block):
              figure("t_sample_ns", block.t_sample), figure("t_latch_ns", block.t_latch),
              figure("t_release_ns", block.t_release)]
     lines += [figure(f"offset_{k}_mv", v * 1e3) for k, v in enumerate(block.offsets, 1)]
+    for k, (overdrive, decision) in enumerate(zip(block.overdrive, block.decision), 1):
+        lines += [figure(f"overdrive_{k}_mv", overdrive * 1e3), figure(f"decision_{k}_ns", decision)]
     return lines
 
 

@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 700 -30 0 0 {name=l49 lab=LN}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l50 lab=DN}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l51 lab=VSS}
 T {Two 0.69x6.6 um segments in series, about 7.1 kOhm.
-0.27 V drop at 37.5 uA. Split in two to interleave
+0.21 V drop at 30 uA. Split in two to interleave
 with Rl2. 6.6 um rather than 7 keeps the total of the
 0.69 um kit resistor at its one-piece 14 um value,
 which the second contact head would otherwise raise.} 400 60 0 0 0.2 0.2 {}
@@ -64,8 +64,8 @@ C {devices/lab_pin.sym} 770 770 0 1 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 730 800 0 0 {name=l16 lab=VBN}
 C {devices/lab_pin.sym} 770 830 0 1 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 770 800 0 1 {name=l18 lab=VSS}
-T {15/0.5 mirrors 75 uA from the 4/0.5 bias diode
-(15/4 of the 20 uA bench current).
+T {15/0.5 mirrors 60 uA from the 5/0.5 bias diode
+(15/5 of the 20 uA bench current).
 L=0.5 for output resistance.} 650 860 0 0 0.2 0.2 {}
 
 T {coupling capacitors} 1500 -120 0 0 0.3 0.3 {}

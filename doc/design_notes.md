@@ -155,7 +155,7 @@ The trip searches read conversion 1 just before CLK rose, which on the schematic
 
 ## 16. Power with the drawn comparators
 
-The ramp at tt read 2.98 mW on the schematic of the first cut and 4.02 mW with the drawn comparators (whole run at 6b3b452), against the specification's 3.6 mW. The phase generator alone takes 1.61 mW at tt (phase_timing, same run), against 1.04 mW with the lumped gate loads that its bench had before. The rise comes from the wire of the drawn trunks and straps (250 to 350 fF a line with seven comparators), from the larger drivers that the latch window needed (section 12), and from the reference gates that grew to 60/0.15 for the outer taps. No attempt at the power has been made yet. The candidates are shorter trunks (the comparator is 159 um tall) and the preamplifiers' static current, which the offset and decision rows bound.
+The ramp at tt read 2.98 mW on the schematic of the first cut and 4.02 mW with the drawn comparators (whole run at 6b3b452), against the specification's 3.6 mW. The phase generator alone takes 1.61 mW at tt (phase_timing, same run), against 1.04 mW with the lumped gate loads that its bench had before. The rise comes from the wire of the drawn trunks and straps (250 to 350 fF a line with seven comparators), from the larger drivers that the latch window needed (section 12), and from the reference gates that grew to 60/0.15 for the outer taps. Section 19 gives the attempt that brought power under the limit.
 
 ## 17. Crossing runs
 
