@@ -13,10 +13,12 @@
 *
 * Each comparator is bisected from its centre over the window. A window end
 * that the bisection reaches without trying it is tried at the end, so no
-* trip point is reported at an untried edge. Where it does not bracket, the
-* window is widened, to 50 mV and then to 250 mV with two more steps each
-* time, and a comparator still not bracketed fails the run. Each comparator
-* keeps its own state, and every trial carries all seven.
+* trip point is reported at an untried edge. Where that end does not
+* bracket, the window grows on that side to 50 mV and then to 250 mV from
+* the centre, its new end is tried first, and the bisection starts again with
+* two more steps for each widening. A comparator still not bracketed fails
+* the run. Each comparator keeps its own state, and every trial carries all
+* seven.
 *
 * As in the lone search, the clock and the input steps are moved 4 ns
 * earlier. Where the file is included more than once, only the first
@@ -53,11 +55,10 @@ end
 * stage 0: bisecting, 1: trying the low end, 2: trying the high end, 3: done
 let stage = vector(7) * 0
 let widened = vector(7) * 0
-let half_width = vector(7) * 0 + $window
 let step_limit = vector(7) * 0 + $steps
 let count = vector(7) * 0
-let lo = centre - half_width
-let hi = centre + half_width
+let lo = centre - $window
+let hi = centre + $window
 let lo_tried = vector(7) * 0
 let hi_tried = vector(7) * 0
 let tried = vector(7) * 0
@@ -176,7 +177,6 @@ dowhile finished eq 0
 * next state of every comparator
   foreach k 0 1 2 3 4 5 6
     let current = stage[$k]
-    let widen = 0
     if current eq 0
       if high[$k] eq 1
         let hi[$k] = tried[$k]
@@ -186,6 +186,43 @@ dowhile finished eq 0
         let lo_tried[$k] = 1
       end
       let count[$k] = count[$k] + 1
+    end
+    if current eq 1
+      if high[$k] eq 1
+        let widened[$k] = widened[$k] + 1
+        if widened[$k] gt 2
+          let index = $k + 1
+          echo "lockstep: comparator $&index has no trip point within 250 mV of its centre"
+          quit 1
+        end
+        let hi[$k] = lo[$k]
+        let hi_tried[$k] = 1
+        let lo[$k] = centre[$k] - widths[widened[$k]]
+        let count[$k] = 0
+        let step_limit[$k] = $steps + 2 * widened[$k]
+      else
+        let lo_tried[$k] = 1
+      end
+    end
+    if current eq 2
+      if high[$k] eq 0
+        let widened[$k] = widened[$k] + 1
+        if widened[$k] gt 2
+          let index = $k + 1
+          echo "lockstep: comparator $&index has no trip point within 250 mV of its centre"
+          quit 1
+        end
+        let lo[$k] = hi[$k]
+        let lo_tried[$k] = 1
+        let hi[$k] = centre[$k] + widths[widened[$k]]
+        let count[$k] = 0
+        let step_limit[$k] = $steps + 2 * widened[$k]
+      else
+        let hi_tried[$k] = 1
+      end
+    end
+    if current le 2
+      let stage[$k] = 0
       if count[$k] ge step_limit[$k]
         let stage[$k] = 3
         if hi_tried[$k] eq 0
@@ -195,36 +232,12 @@ dowhile finished eq 0
           let stage[$k] = 1
         end
       end
-    end
-    if current eq 1
-      if high[$k] eq 1
-        let widen = 1
-      else
-        let stage[$k] = 3
+      if current eq 1 and lo_tried[$k] eq 0
+        let stage[$k] = 1
       end
-    end
-    if current eq 2
-      if high[$k] eq 0
-        let widen = 1
-      else
-        let stage[$k] = 3
+      if current eq 2 and hi_tried[$k] eq 0
+        let stage[$k] = 2
       end
-    end
-    if widen eq 1
-      let widened[$k] = widened[$k] + 1
-      if widened[$k] gt 2
-        let index = $k + 1
-        echo "lockstep: comparator $&index has no trip point within 250 mV of its centre"
-        quit 1
-      end
-      let half_width[$k] = widths[widened[$k]]
-      let step_limit[$k] = step_limit[$k] + 2
-      let lo[$k] = centre[$k] - half_width[$k]
-      let hi[$k] = centre[$k] + half_width[$k]
-      let lo_tried[$k] = 0
-      let hi_tried[$k] = 0
-      let count[$k] = 0
-      let stage[$k] = 0
     end
   end
 
