@@ -8,7 +8,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all kit netlists cosim layout layout-plot extract ramp crossings encoder-bench flow \
-        offset-compare test clean
+        offset-compare plots test clean
 
 all: netlists build/netlist/comparator.spice cosim
 
@@ -107,13 +107,13 @@ layout-plot: build/layout/comparator.gds
 
 RAMP_RUN := build/signoff/wolvane.sim.ramp/spec/ramp/tt
 
-# signoff sim exits 1 when a row is missed (power is, see signoff/pending), so
-# its status is ignored and the plot fails only if the run wrote no data.
+# signoff sim exits 1 when a row is missed, so its status is ignored and the
+# plot fails only if the run wrote no data.
 
 ramp: all extract
 	rm -f $(RAMP_RUN)/ramp.txt
 	-signoff sim signoff/wolvane.toml ramp --corner tt
-	$(PYTHON) -m wolvane.plot $(RAMP_RUN)/ramp.txt --png doc/ramp_tt.png --vdd 1.8 \
+	$(PYTHON) -m wolvane.plot $(RAMP_RUN)/ramp.txt --png build/ramp_tt.png --vdd 1.8 \
 	  --title "ramp at tt, 1.8 V, 27 C, 100 MS/s, extracted comparator"
 
 # The crossings of the ranges, outside CI. doc/crossings.md holds what
@@ -170,6 +170,14 @@ offset-compare: all
 	  grep -E '^(old_mv|new_mv|gap_mv|fine_old_mv|fine_new_mv|old_gain|new_gain) ' $$log \
 	    | awk '{ printf "  %s %.4f", $$1, $$3 }'; echo; \
 	done
+
+# Datasheet plots from the last whole sign-off run (make test), written into
+# doc/ for the datasheet and the README.
+
+SIGNOFF_SPEC ?= build/signoff/wolvane/spec
+
+plots:
+	$(PYTHON) -m wolvane.sheet $(SIGNOFF_SPEC) --out doc
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

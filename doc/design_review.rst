@@ -53,16 +53,20 @@ first cut's 6 and 19 mV.
    * - R4
      - CI time reached about 85 minutes on 8 cores.
      - serious
-     - Lockstep search in model_mc, seven bisection steps from a 12 mV window,
-       the model fault aimed at model_agreement.
+     - Lockstep search of seven comparators in model_mc, five steps from a
+       12 mV window, and the model fault aimed at model_agreement. Whole run
+       at 6968536: 145.7 CPU minutes with model_mc at 39 s a sample and the
+       model fault at 19 minutes.
      - doc/cpu_budget.md, CI log total
    * - R5
      - The encoder never ran with the transistor circuit, so the capture of T
        on the falling CLK edge was never simulated.
      - serious
-     - The ramp post reads T at the falling CLK edge, as the encoder will.
-       The d_cosim encoder follows with the encoder itself.
-     - ramp codes rows; encoder pending
+     - The ramp runs the encoder through d_cosim (Verilator) at every corner,
+       takes its codes from D[2:0] and prints T's setup and hold margins to
+       the capture edge. Whole run at 6968536: at least 3.77 ns of setup
+       (ss_cold) and 2.30 ns of hold (ff_cold).
+     - codes, codes_typical and dnl on D[2:0]; the printed margins
    * - R6
      - A divider of 0.9 makes the auto-zero time constant several times the
        amplify one, so a 0.2% residue target could not be met.
@@ -82,12 +86,14 @@ first cut's 6 and 19 mV.
      - res_high_po head resistance and mismatch at narrow widths.
      - minor
      - Segments 5.73 um wide, 328 Ohm each.
-     - ladder mismatch in model_mc (pending)
+     - ladder mismatch in model_mc, whose taps come from the mismatched
+       ladder's operating point (transitions, 13.0 mV at ss_cold)
    * - R9
      - 50 Ohm reference sources move the outer transitions by 5 to 9 mV.
      - minor
-     - Benches drive REFP and REFN through 10 Ohm.
-     - transitions, model_agreement (pending)
+     - Benches drive REFP and REFN through 10 Ohm, and the model divides the
+       taps through the two 10 Ohm sources.
+     - transitions, model_agreement (3.19 mV at ss_cold)
    * - R10
      - The 125 MS/s figures were typical.
      - minor
@@ -111,8 +117,10 @@ first cut's 6 and 19 mV.
      - serious
      - Both ends of the window are tried first. Where they agree the window is
        widened to 50 mV, and a sample still not bracketed fails.
-     - offset, decision and overload benches (benches/include/bisect.spice),
-       model_mc when built
+     - offset, decision and overload benches (benches/include/bisect.spice);
+       model, model_mc and the model fault (benches/model/lockstep.spice tries
+       the window end that its bisection did not reach, and widens on that
+       side to 50 and 250 mV)
 
 2. Review of the first cut
 --------------------------
@@ -122,7 +130,8 @@ table below holds each finding with its failing case as the review gave it,
 the fix taken and what covers it. Figures in the fix column name the run that
 made them. "Full run" is the whole sign-off run on the extracted comparator
 at commit 6b3b452 (``signoff run signoff/wolvane.toml -j 8`` in a clean
-clone), which the README's results section also gives.
+clone). The README and the datasheet give the figures of the later whole run
+at commit 6968536, with the model, the encoder and the 60 uA tails.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +162,10 @@ clone), which the README's results section also gives.
        from the pins. Full run at tt: 2.87 % and 67.7 kOhm, at worst 5.62 %
        and 33.6 kOhm at ss_cold.
      - Known-answer tests of the ramp post on source columns
-       (tests/test_post.py, tests/test_ramp.py); model_agreement when built
+       (tests/test_post.py, tests/test_ramp.py); model_agreement, whose
+       model takes its gain from comparator 7's trip point on the shared pins
+       and whose transistor levels are searched at the source (3.19 mV at
+       ss_cold, whole run at 6968536)
    * - D3
      - 74 CPU minutes on the schematic, 43 of them in the offset bench, and
        extraction slows a run by about 1.5.
@@ -166,8 +178,10 @@ clone), which the README's results section also gives.
        both agreed within 0.023 mV at ten steps. Magic's extraction held 114
        transistors against 42, which made runs 2.8 times slower, so the
        benches take it with parallel fingers joined (layout/merge_fingers.py).
-       The full run took 81 CPU minutes with the layout's configuration.
-     - doc/cpu_budget.md, from the full run
+       The full run took 81 CPU minutes with the layout's configuration, and
+       the whole run with the model, the encoder and four faults at 6968536
+       took 145.7, within the 150 of the whole specification.
+     - doc/cpu_budget.md, from the whole run
    * - D4
      - At tt the pins swing between 0.45 and 1.30 V at the phase edges, and
        are still 8 to 13 mV off at the sampling instant.

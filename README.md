@@ -2,7 +2,7 @@
 
 Wolvane is a 3-bit differential flash ADC hard macro on SKY130 for a low-IF receiver baseband. It converts at 100 MS/s from 1.62 to 1.98 V and -20 to 85 C, with a full scale of 400 mVpp differential around a 0.9 V common mode (one LSB is 50 mV). Each of its seven comparators is an auto-zeroed preamplifier-plus-latch comparator in the manner of high-speed read-channel flash converters: two resistively loaded preamplifiers store their output offsets on MIM coupling capacitors, so no amplifier closes a loop, and a dynamic latch with an SR stage makes the decision. The switches are transmission gates whose pfets sit in n-wells tied to the driven side, because plain gates barely conduct at 0.8 to 1.0 V at the slow, cold corner.
 
-Only SIGNOFF PASS from the `signoff` tool is signed off. Every analog block is built at transistor level, the comparator is drawn in Magic and its extracted netlist is simulated in every bench, and every transistor row of the specification has its bench. The model, the encoder and the datasheet are not built yet, and two rows are missed on the drawn comparator, so the verdict is SIGNOFF OPEN with those parts and rows listed in `signoff/pending`.
+Only SIGNOFF PASS from the `signoff` tool is signed off. Every analog block is built at transistor level, the comparator is drawn in Magic and its extracted netlist is simulated in every bench, the thermometer-to-binary encoder runs in the transistor ramp through d_cosim and goes through the kit's OpenROAD flow, and a real-number model carries the mismatch case of the transitions row. Every row of the specification is met. The project's own row on the input pins' dip is missed and listed in `signoff/pending` with three recorded attempts, so the verdict is SIGNOFF OPEN. The datasheet is `doc/datasheet.md`.
 
 ## 1. Block diagram
 
@@ -13,11 +13,12 @@ Only SIGNOFF PASS from the `signoff` tool is signed off. Every analog block is b
   REFN ─┘  8 x 328 Ohm           34 fF, TGs    100 fF, TGs   100 fF, TGs              k = 1..7
   IBIAS ── bias ── VBN, VAZ ─────────┘──────────────┘────────────┘
   CLK, LATCH_EN ── phase_gen ── P1E P1EB P1 P1B P2 P2B PL ──► all seven comparators
+  T1..T7 ── wolvane_encoder (sky130_fd_sc_hd) ── D[2:0]
 ```
 
 Comparator k compares tap k with tap 8-k, so its threshold is (k-4) x 50 mV and Tk is high when VINP - VINN exceeds it. In the high half of CLK (P1E, P1) the input capacitors track the input while every stage input is held at VAZ, so each coupling capacitor stores its stage's output offset. P1E falls first for bottom-plate sampling. In the low half (P2) the input capacitors switch to their taps, and PL fires the latch 1.4 ns later at tt. LATCH_EN low holds the latches in reset and the outputs hold.
 
-The blocks are listed in the table below. Leaf cells are xschem schematics under `xschem/`, and the two levels above them are hand-written SPICE under `netlist/`.
+The blocks are listed in the table below. Leaf cells are xschem schematics under `xschem/`, the two levels above them are hand-written SPICE under `netlist/`, the encoder is SystemVerilog under `rtl/` and the model under `model/`.
 
 | Cell | Source | Ports |
 |---|---|---|
@@ -29,26 +30,33 @@ The blocks are listed in the table below. Leaf cells are xschem schematics under
 | phase_gen | xschem/phase_gen.sch, written by xschem/phase_gen.py | CLK LATCH_EN P1E P1EB P1 P1B P2 P2B PL VDD VSS |
 | comparator | netlist/comparator.spice | VINP VINN VRP VRN VAZ VBN P1E P1EB P1 P1B P2 P2B PL OUT OUTB VDD VSS |
 | wolvane | netlist/wolvane.spice | VINP VINN REFP REFN IBIAS CLK LATCH_EN T1..T7 VDD VSS |
+| wolvane_encoder | rtl/encoder.sv | clk rst_n therm[6:0] code[2:0] (therm[0] is T1, code is D[2:0]) |
+| wolvane_model | model/wolvane.sv | vinp vinn (real) clk latch_en therm[6:0] |
+
+The encoder replaces each thermometer bit by the majority of itself and its neighbours, counts the ones and registers the count on the falling edge of CLK, so D[2:0] carries conversion n after falling edge n + 1. rst_n resets it asynchronously to code 0.
 
 ## 2. Results
 
-The figures below come from the whole sign-off run at commit 6b3b452 (`signoff run signoff/wolvane.toml -j 8` in a clean clone, 12 min 14 s on 8 cores, 81 CPU minutes with the layout's own configuration). Every bench ran the drawn comparator, extracted by Magic through `signoff extract` with its parallel fingers joined, while the ladder, the bias and the phase generator are still schematics with estimated wire loads at the top level. signoff prints these rows as "met on the schematic" and notes that the ladder, the bias, the phase generator and the kit cells of the benches were simulated with no layout extracted. The worst corner is given. Benches drive the inputs through 1 kOhm, the references through 10 Ohm and CLK through a kit inverter, and load T1..T7 with a kit inverter input. Transition levels are referred to the source voltage behind the 1 kOhm.
+The figures below come from the whole sign-off run at commit 6968536 (`.ci/run` in a clean clone, which runs `make test` and `signoff run` on every configuration, on 8 cores). Every bench ran the drawn comparator, extracted by Magic through `signoff extract` with its parallel fingers joined, while the ladder, the bias and the phase generator are schematics with estimated wire loads at the top level. signoff prints these rows as "met on the schematic" and notes that the ladder, the bias, the phase generator and the kit cells of the benches were simulated with no layout extracted. The worst corner is given. Benches drive the inputs through 1 kOhm, the references through 10 Ohm and CLK through a kit inverter, and load T1..T7 with a kit inverter input. Transition levels are referred to the source voltage behind the 1 kOhm.
 
 | Row | Figure | Limit | Worst corner | Source |
 |---|---|---|---|---|
-| codes_typical | 8 codes | at least 8 | tt | extracted comparator |
-| codes | 8 codes | at least 8 | every corner | extracted comparator |
-| dnl | 0.148 LSB | at most 0.5 | ss_cold | extracted comparator |
-| offset_sigma | 2.08 mV | at most 3 | ss_hot_lowrc, 30 samples | extracted comparator |
-| transitions | not built | at most 25 mV | | model (pending) |
-| decision_time | 1.63 ns | at most 2.5 | ss_cold | extracted comparator |
-| overload_recovery | 0 errors | 0 | every corner | extracted comparator |
-| kickback | 0.72 mV | at most 10 | ss_hot | extracted comparator |
-| power | 4.02 mW, missed | at most 3.6 | tt | extracted comparator |
-| model_agreement | not built | at most 5 mV | | model (pending) |
-| encoder rows | not built | | | pending |
-| speed_125 (stretch) | 0.153 LSB | at most 0.5 | ss_cold | extracted comparator |
-| noise (stretch) | 1.070 mV, missed | at most 1 | ss_hot_lowrc | .noise estimate, extracted comparator |
+| codes_typical | 8 codes | at least 8 | tt | ramp, extracted comparator, codes from the encoder's D[2:0] |
+| codes | 8 codes | at least 8 | every corner | same |
+| dnl | 0.143 LSB | at most 0.5 | ss_cold | same |
+| offset_sigma | 2.87 mV | at most 3 | ss_hot_lowrc, 30 samples | offset bench, extracted comparator |
+| transitions | 13.0 mV | at most 25 | ss_cold, 30 samples | model_mc: model with block runs on the extracted comparator |
+| decision_time | 1.77 ns | at most 2.5 | ss_cold | decision bench, extracted comparator |
+| overload_recovery | 0 errors | 0 | every corner | overload bench, extracted comparator |
+| kickback | 0.71 mV | at most 10 | ss_hot | kickback bench, extracted comparators |
+| power | 3.546 mW | at most 3.6 | tt | ramp, extracted comparators |
+| model_agreement | 3.19 mV | at most 5 | ss_cold | model bench: model against the whole converter |
+| encoder_bench | 0 failures | 0 | one run | encoder bench and reset test, Icarus |
+| encoder_setup | 2.41 ns | at least 0 | slow library corner | OpenROAD flow, routed |
+| encoder_hold | 0.35 ns | at least 0 | slow library corner | OpenROAD flow, routed |
+| encoder_routing | 0 | 0 | one run | OpenROAD flow, routed |
+| speed_125 (stretch) | 0.153 LSB | at most 0.5 | ss_cold | ramp_fast, extracted comparator |
+| noise (stretch) | 1.15 mV, missed | at most 1 | ss_hot_lowrc | .noise estimate, extracted comparator |
 
 The project adds rows of its own, listed in the next table, for the switches, the outer trip points, the memory of the previous sample, the phase generator's timing and the disturbance at the input pins.
 
@@ -56,7 +64,7 @@ The project adds rows of its own, listed in the next table, for the switches, th
 |---|---|---|---|
 | tg_input_resistance | 5.49 kOhm | at most 6 | ss_cold |
 | tg_reference_resistance | 3.65 kOhm | at most 4 | ss_cold |
-| outer_trip_common_mode | 11.06 mV | at most 15 | ss_cold |
+| outer_trip_common_mode | 10.69 mV | at most 15 | ss_cold |
 | input_memory | 2.81 mV | at most 3 | ss_cold |
 | phase_p1_high | 4.62 ns | at least 4.0 | ss_hot |
 | phase_amplify | 2.28 ns | at least 2.0 | ss_hot |
@@ -65,50 +73,64 @@ The project adds rows of its own, listed in the next table, for the switches, th
 | phase_p2_p1e_gap | 0.23 ns | at least 0.08 | ff_cold |
 | phase_p1e_lead | 0.28 ns | at least 0.08 | ff_cold |
 | phase_pl_end | 0.060 ns | at least 0.05 | ff_cold |
-| pin_dip | 381 mV, missed | at most 225 | ss_cold |
+| pin_dip | 379 mV, missed | at most 225 | ss_cold |
 
-The same run printed the figures in the next table, which no row bounds. The input's gain loss through the source and its equivalent differential input resistance are fitted from the pins against the source at the sampling edges of the ramp.
+The same run printed the figures in the next table, which no row bounds. The input's gain loss through the source and its equivalent differential input resistance are fitted from the pins against the source at the sampling edges of the ramp, and the margins of T are taken to the encoder's capture edge.
 
 | Figure | tt | Worst |
 |---|---|---|
-| Input gain loss through 1 kOhm | 2.87 % | 5.62 % at ss_cold |
-| Equivalent differential input resistance | 67.7 kOhm | 33.6 kOhm at ss_cold |
-| Pin excursion below and above the source | 327 and 415 mV | 381 mV below (ss_cold), 487 mV above (ff_cold) |
-| Residue at the sampling instant, common mode and differential | 1.4 and 4.6 mV | 8.1 mV (ss_cold) and 5.3 mV (ss_hot) |
-| Input-pfet drain junction forward bias | 507 mV | 520 mV at ff_cold |
+| Input gain loss through 1 kOhm | 2.86 % | 5.62 % at ss_cold |
+| Equivalent differential input resistance | 67.9 kOhm | 33.6 kOhm at ss_cold |
+| Pin excursion below and above the source | 325 and 414 mV | 379 mV below (ss_cold), 486 mV above (ff_cold) |
+| Residue at the sampling instant, common mode and differential | 1.3 and 4.6 mV | 7.6 mV (ss_cold) and 5.2 mV (ss_hot) |
+| Input-pfet drain junction forward bias | 502 mV | 516 mV at ff_cold |
 | Trip shift after a 400 mV overdrive | 1.31 mV | 6.64 mV at ss_cold |
+| Setup and hold margin of T at the encoder's capture edge | 5.99 and 3.31 ns | 3.77 ns (ss_cold) and 2.30 ns (ff_cold) |
+| Model against the whole converter | 0.56 mV | 3.19 mV at ss_cold |
 
-With +75 mV at the input, the first conversion after power-up and the first after LATCH_EN rises carry the right code at tt and ss_cold, and T1..T7 hold it from 8.2 ns and 9.6 ns after time zero, and from 7.2 ns and 8.6 ns after LATCH_EN rises (`signoff sim signoff/wolvane.toml first_valid --corner tt,ss_cold`, at the same commit).
+With +75 mV at the input, the first conversion after power-up and the first after LATCH_EN rises carry the right code at tt and ss_cold, and T1..T7 hold it from 8.2 ns and 9.6 ns after time zero, and from 7.2 ns and 8.6 ns after LATCH_EN rises (`signoff sim signoff/wolvane.toml first_valid --corner tt,ss_cold`, at commit 6968536).
 
-The drawn comparator passes `signoff run signoff/comparator.toml` (SIGNOFF PASS at commit 6b3b452): DRC in Magic and in the kit's KLayout deck, LVS in netgen, extraction, its own row of eight +/-2 mV decisions at tt, ss_cold and ff_cold, and the planted layout fault. It covers 5642 um2. The plot below is made by `make layout-plot` and reads from the sampler on the left to the latch on the right.
+The drawn comparator passes `signoff run signoff/comparator.toml` (SIGNOFF PASS in the same run): DRC in Magic and in the kit's KLayout deck, LVS in netgen, extraction, its own row of eight +/-2 mV decisions at tt, ss_cold and ff_cold, and the planted layout fault. It covers 5642 um2. The plot below is made by `make layout-plot` and reads from the sampler on the left to the latch on the right.
 
 ![Comparator layout](doc/comparator_layout.png)
 
-The typical ramp below was made by `make ramp` at commit a779217 (extracted comparator, tt, 1.8 V, 27 C, 100 MS/s). Every code holds 24 to 26 of the 200 conversions.
+The transfer curve and transition errors at tt below were made by `make plots` from the run at commit 6968536 (extracted comparator, tt, 1.8 V, 27 C, 100 MS/s), with the ramp's levels, the model bench's search of the whole converter and the model's levels. The datasheet holds the other plots.
 
-![Ramp at tt](doc/ramp_tt.png)
+![Transfer curve at tt](doc/transfer_tt.png)
 
-`make crossings` runs the short benches at the crossings of the specification's ranges, outside CI, and `doc/crossings.md` holds what it printed, naming its commit.
+`make crossings` runs the short benches at the crossings of the specification's ranges, outside CI, and `doc/crossings.md` holds what it printed, naming its commit. It was last run at commit b8852a9, before the preamplifier tails were cut from 75 to 60 uA, and has not been run since.
 
 ## 3. Use
 
-The project needs ngspice, xschem, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the `signoff` command, which judges every figure against the specification. The measurement package needs numpy alone so far, so scipy, which the specification names, is not installed. The commands are listed in the table below.
+The project needs ngspice, xschem, Magic, Netgen and KLayout, Icarus Verilog, Verilator with a C++ compiler (for ngspice's vlnggen, which builds the encoder for d_cosim), Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the `signoff` command, which judges every figure against the specification. Only SIGNOFF PASS from `signoff` is signed off. The measurement package needs numpy alone, so scipy, which the specification names, is not installed. The commands are listed in the table below.
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws the comparator with `layout/comparator.tcl` into `build/layout/comparator.gds` |
 | `make extract` | extracts it through `signoff extract` and joins its parallel fingers for the benches |
-| `make ramp` | netlists the leaves, converts the ramp at tt and prints the codes, and writes `doc/ramp_tt.png` |
+| `make ramp` | netlists the leaves, converts the ramp at tt and prints the codes, and writes `build/ramp_tt.png` |
+| `make plots` | writes the datasheet's plots into `doc/` from the last whole run (`SIGNOFF_SPEC`, by default `build/signoff/wolvane/spec`) |
+| `make flow` | takes the encoder through the stock OpenROAD flow under `build/flow` and prints its slack and violations |
+| `make encoder-bench` | runs the encoder's self-checking bench and its reset test in Icarus |
 | `make layout-plot` | writes `doc/comparator_layout.png` (needs a Python with the klayout module, `PYTHON_EXE`) |
 | `make crossings` | runs the short benches at the crossings of the ranges and writes `doc/crossings.md`, outside CI |
 | `make offset-compare` | runs the previous and the present trip search on the same samples, outside CI |
 | `make test` | the test command: netlists, layout and extraction, the pytest suite, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`.ci/run` installs what is missing and calls `make test` in a clean clone. A whole run takes about 13 minutes on 8 cores.
+`.ci/run` installs what is missing and calls `make test` in a clean clone. A whole run took 30 minutes on 8 cores and 146 CPU minutes at commit 6968536 (`doc/cpu_budget.md`).
 
 ## 4. Sign-off
 
-`signoff/wolvane.toml` lists the leaf cells, the benches, the project's own rows and the planted circuit fault, and includes `signoff/wolvane.limits.toml`, the specification's locked limits, which only the specification's owner edits. `signoff/pending` lists every row not met and every part not built yet, each with its reason, and CI prints it. `signoff/comparator.toml` signs off the drawn comparator alone, with its layout checks, its own row and the planted layout fault. Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the project. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on that list.
+`signoff/wolvane.toml` lists the leaf cells, the benches, the project's own rows and the planted faults, and includes `signoff/wolvane.limits.toml`, the specification's locked limits, which only the specification's owner edits. `signoff/pending` lists every row not met and every part not built yet, each with its reason, and CI prints it. `signoff/comparator.toml` signs off the drawn comparator alone, with its layout checks, its own row and the planted layout fault. Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the project, and the following table lists them.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| amplify_delay_short.patch | the phase generator's amplify delay made of short devices | phase_amplify at ss_hot and ss_hot_lowrc |
+| reference_pair_exchanged.patch | comparator 2's VRP and VRN exchanged in the top level | model_agreement at every corner |
+| encoder_padding_order.patch | the bubble correction's padding in the wrong order | encoder_bench |
+| pair_drain_sign.patch | the comparator's input pair drains crossed in the layout | LVS of signoff/comparator.toml |
+
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on that list.
 
 ## 5. Files
 
@@ -118,10 +140,13 @@ The tree is laid out as the table shows.
 |---|---|
 | xschem/ | leaf schematics, and the script that writes the phase generator's |
 | netlist/ | hand-written comparator and top level |
+| rtl/ | the encoder, its d_cosim wrapper and its two Icarus benches |
+| model/ | the real-number model and its transition search |
+| flow/ | the encoder's OpenROAD flow script, configuration and constraints |
 | layout/ | Magic Tcl script of the comparator, the finger-joining script and the layout plot |
-| benches/ | ngspice testbenches; `benches/include/` holds the shared fixture and the trip-point search |
-| wolvane/ | Python measurement package run as the benches' post scripts, and the ramp plot |
+| benches/ | ngspice testbenches; `benches/include/` holds the shared fixture and the trip-point search, `benches/model/` the model's block-run deck and lockstep search |
+| wolvane/ | Python measurement package run as the benches' post scripts and commands (model benches, encoder bench, flow reports), and the plots |
 | tests/ | pytest suite of the measurement package, the build's kit check and the resistor noise check, with its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | crossings/ | configuration of the crossing runs |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table, design notes, CPU budget, crossing runs, attempts at missed rows and plots |
+| doc/ | datasheet, design review table, design notes, CPU budget, crossing runs, attempts at missed rows and plots |

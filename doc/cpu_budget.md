@@ -1,31 +1,35 @@
 # Wolvane CPU budget
 
-## 1. Extracted run
+## 1. Whole run
 
-The times below are from the whole sign-off run of `signoff/wolvane.toml` at commit 6b3b452, the first with the drawn comparator extracted into every bench and with every bench's reading fixed. It ran in a clean clone on 8 cores (`signoff run signoff/wolvane.toml -j 8`, one ngspice thread a run). Each run's time is the span between its deck and the last write of its log, taken from the run folders, so it is wall-clock time of a single-threaded run and includes the post script and some contention. The budget column is the plan's.
+The whole specification is budgeted at 150 CPU minutes, so that CI ends within 120 minutes on a machine of 2 cores. The times below are from the whole sign-off run at commit 6968536, the first with the model, model_mc, the encoder, its flow and all four planted faults. It ran as `.ci/run` in a clean clone on 8 cores, under `/usr/bin/time -v`, which gave 8648 s of user time and 97 s of system time for the whole of CI (build, layout, extraction, the pytest suite and `signoff run` on both configurations), 145.7 CPU minutes, in 30 min 3 s of wall-clock time.
 
-| Bench | Runs | Slowest run (s) | Budget a run | Seconds in all |
-|---|---|---|---|---|
-| ramp | 5 | 293 (ff_cold) | 180 | 1352 |
-| ramp_fast | 2 | 213 (ss_cold) | 180 | 416 |
-| offset | 90 | 22, 19 on average | 12 | 1731 |
-| overload | 5 | 304 (ff_cold) | 18 to 90 | 716 |
-| phase_timing | 5 | 44 (ss_hot_lowrc) | not budgeted | 207 |
-| pin_disturbance | 5 | 34 (ff_cold) | not budgeted | 116 |
-| kickback | 5 | 26 (ff_cold) | 18 to 90 | 92 |
-| decision | 3 | 27 (ss_hot) | 18 to 90 | 78 |
-| ref_settling | 1 | 78 (ss_cold) | not budgeted | 78 |
-| noise | 5 | 2 | 18 to 90 | 8 |
-| tg_resistance | 1 | 1 | not budgeted | 1 |
+Each bench's time in the following table is the span between its deck and the last write of its run folder, so it is the wall-clock time of one single-threaded run with seven others beside it, and includes the post script. The budget column is the plan's.
 
-The runs add up to 4795 s. `/usr/bin/time` gave 4823 s of user time for the whole command, which includes the planted circuit fault (phase_timing again at ss_hot and ss_hot_lowrc) and the comparator's extraction, and 12 min 14 s of wall-clock time. `signoff run signoff/comparator.toml` (DRC, LVS, extraction, the lone comparator bench at three corners and the layout fault) took 13 s of wall-clock and 34 s of user time when it was timed during the layout work. The whole sign-off of this issue is therefore about 81 CPU minutes, one over the 80 that the plan leaves before the model and the encoder, and within the 150 of the whole specification. first_valid has no row and is not run by `signoff run`.
+| Bench | Runs | Slowest run (s) | Mean a run (s) | Budget a run | Seconds in all |
+|---|---|---|---|---|---|
+| model_mc | 60 | 57 (ss_cold) | 39.3 | 30 s | 2359 |
+| offset | 90 | 27 (ss_cold) | 18.7 | 12 s | 1683 |
+| ramp, with the encoder through d_cosim | 5 | 268 (ff_cold) | 249 | 180 s | 1246 |
+| model | 5 | 232 (ff_cold) | 127 | 180 s | 636 |
+| overload | 5 | 271 (ff_cold) | 126 | 18 to 90 s | 628 |
+| ramp_fast | 2 | 204 (ss_hot) | 200 | 180 s | 400 |
+| phase_timing | 5 | 32 (ss_cold) | 30 | not budgeted | 151 |
+| kickback | 5 | 26 (ff_cold) | 18 | 18 to 90 s | 92 |
+| pin_disturbance | 5 | 24 (ff_cold) | 18 | not budgeted | 89 |
+| decision | 3 | 25 (ss_cold) | 24 | 18 to 90 s | 72 |
+| ref_settling | 1 | 67 (ss_cold) | 67 | not budgeted | 67 |
+| encoder_flow (2 threads) | 1 | 62 | 62 | with the encoder | 62 |
+| noise, encoder, tg_resistance | 11 | 2 | 1 | | 10 |
+
+The spec runs add up to 7495 s. The planted faults took 1232 s more: the exchanged reference pair reran the model bench at five corners in 1152 s (382 s at ff_cold, where every search widened to 250 mV), the short amplify delay reran phase_timing at two corners in 61 s, and the encoder's padding fault its bench in 2 s. The comparator's own configuration (DRC, LVS, extraction, its row at three corners and its layout fault) took 17 s of wall-clock time.
 
 ## 2. What made it fit
 
-Magic extracts every finger as its own transistor, 114 against the schematic's 42, which made a 200 ns ramp at tt take 53 s against 22 s with the fingers joined. The benches take the extracted netlist with parallel fingers joined by `layout/merge_fingers.py`, which keeps every capacitor and drops only the shorted dummies. One joined device of the total width takes one mismatch draw of that area, as the fingers' draws average to.
+The searches share one method (design notes, sections 15 and 20): sources are altered rather than the circuit reset, the clock starts 4 ns early, and each trial is read at the capture edge. model_mc searches seven comparators in lockstep with one phase generator, five steps from a 12 mV window, and the model bench searches the whole converter's seven transitions in one sequence of eight conversions a trial. The extracted comparator is simulated with its parallel fingers joined (section 18). The encoder's bridges would have slowed the ramp by 70 % through ngspice's tighter transient tolerance, which the ramp deck sets back (section 22).
 
-The trip search alters the sources instead of resetting the circuit for each trial, starts the clock 4 ns earlier, takes six steps and takes the gain from its own window ends. `make offset-compare` (outside CI, about 20 CPU minutes, on the schematic comparator, run at commit 9eebe2e) runs the previous and the present search on the same 10 samples at ss_hot_lowrc and 4 at ss_cold. Every trip point agreed within one step of the present search (0.094 mV), and the two searches run at ten steps agreed within 0.023 mV.
+After this run, `gminsteps=10` in the simulator options cut the operating point at ff_cold, where Newton fails, to a third (section 25). In single-corner runs the model bench at ff_cold took 132 s of CPU against 232 s, and the overload and model benches at ff_cold together finished in 140 s of wall-clock time against 271 s for the overload bench alone, with the same figures. About 8 CPU minutes of the run, from every search at ff_cold and from the model fault there, are expected to go, which would bring the whole run near 138 CPU minutes. That has not been measured in a whole run yet.
 
 ## 3. Open
 
-The offset bench takes 19 s a sample against the plan's 12 s, because each sample runs the whole converter so that the phase lines and the input carry the load of all seven comparators, and because the searches now read each trial at the falling CLK edge where the encoder captures it, 5 ns later than before. The ramp and overload benches are over their budgets as well. The plan prices the model, model_mc, the model fault, the encoder and its flow at about 70 CPU minutes more, which would bring the whole run to about 150. The offset bench stays listed in `signoff/pending` until a lighter fixture with the same loading is shown to give the same trip points.
+The offset bench (18.7 s against 12 s a sample), model_mc (39 s against 30 s) and the ramp (249 s against 180 s) are over the plan's figures per run, and the whole run is within 150 CPU minutes by 4 minutes before the operating-point change. `signoff/pending` lists this. The cheapest further cuts are fewer steps in model_mc's searches, whose 0.375 mV resolution is fine against the transitions row's 25 mV, and a model fault that moves a transition by less than 50 mV, which would spare the searches their widening.

@@ -179,3 +179,31 @@ The lower current costs gain. The following table gives the figures that the tai
 | Input memory | ss_cold | 2.81 mV (whole run at 6b3b452) | 2.81 mV |
 
 The offset grew by a factor of 1.35 on the same seeds, which would take the 30-sample figure of 2.08 mV at ss_hot_lowrc to about 2.8 mV against the 3 mV of the row. That figure has not been run with 30 samples. The runs and their commands are kept in the attempt record titled power, attempt 1.
+
+## 20. Model parameters that missed the slow corners
+
+The model's first block runs took the input gain from the input plates at the P1E fall with all seven comparators at +-150 mV, and the charge that the plates bring the taps from the latch inputs read at PL. At tt the model then lay within 0.56 mV of the whole converter, but at ss_cold the gap was 10.7 mV (`signoff sim signoff/wolvane.toml model --corner ss_cold`, at commit 65535e8 before the fix). At ss_cold the latch input at PL was -80 mV at a trip point, so it is not the quantity that the latch decides on there, and the plates' gain (0.971) was the same as in the converter while the converter's outer transitions lay 3 to 5 mV further out than the model put them. A search of comparator 7 with every other comparator on its input still gave the lone-pin trip point, so the difference comes from the shared pins, whose charge does not show at the plates' sampling instant.
+
+The block runs now measure every parameter as a trip point. Each half of the comparators is searched with its partner (comparator 8-k) on the same input, so its taps carry the converter's charge. Comparator 7 is searched once more with the seven pins joined into the converter's shared pins by bridges in the block deck, and the ratio of its two trip points is the gain. The memory is a third search after a level 50 mV lower. With the 60 uA tails the gaps are 0.56 mV at tt, 0.56 mV at ss_hot and 0.94 mV at ss_hot_lowrc (single-corner runs of the model bench, the last two with 75 uA tails), and the whole run gives every corner (README, results).
+
+## 21. Taps far from settled at PL
+
+The reference gates' 60/0.15 pfets couple each P2B fall into the taps, and every tap dips by about 250 mV at the start of amplify. At tt the taps are still 60 to 80 mV below their DC values when PL rises (a copy of the model's converter deck at commit 08c6edd with the phase edges and taps printed). The comparators still trip within a few mV of the ideal levels, because the dip is the same at tap k and tap 8-k, which sit at mirror positions of the ladder, so it cancels in each comparator's reference difference. The first circuit fault planted for the model exchanged taps 2 and 3 at the ladder in the top level. The DC tap differences of comparators 2, 3, 5 and 6 moved by 25 mV, but their transitions moved by less than 1.2 mV, because the dip is deeper at tap 3's position than at tap 2's and made up most of the exchange by the time the latch decided. The planted fault is now an exchanged reference pair on comparator 2, which the model bench catches with a gap of 192 to 200 mV at every corner (the faults check of the whole run at 6968536).
+
+The comparators' thresholds thus rest on the symmetry of the ladder and its loads as much as on settled taps. No row of the specification misses on it, and the outer trip points hold at 0.85 and 0.95 V input common mode (the project's row outer_trip_common_mode). Decoupling each tap, or gating smaller reference pfets, would take the dip down, but both change the drawn comparator or its loads, and neither is done in this issue. It is listed in signoff/pending.
+
+## 22. Encoder cosimulation slowed the ramp
+
+Any XSPICE device makes ngspice lower the transient tolerance trtol from 7 to 1 for the whole circuit, so the bridges and d_cosim of the encoder took the ramp at tt from 3 min 59 s to 6 min 45 s of CPU time. The bridges integrate nothing, so the ramp deck sets `xtrtol=7`, which keeps the step control that the benches had without the encoder. The codes, DNL and transitions at tt and ss_cold are those of the run without the encoder within 0.002 mV, and ngspice's own counts of time points and Newton iterations rose by 0.17 and 0.8 %.
+
+## 23. Encoder through the flow
+
+With the flow's default adder mapping the ones count became a chain of four full-adder cells of about 1.1 ns each at the slow corner, which left 0.26 ns of setup slack. The flow now leaves the adder map empty, and Yosys builds the count from gates, with 2.41 ns of setup slack at the slow corner. A 30 um core failed the stock power grid, so the die is 45 by 45 um. The worst hold slack (0.35 ns) is the removal check of the asynchronous reset at the slow corner, because rst_n has the same input window as T.
+
+## 24. Phase line wire counted twice
+
+The phase generator's schematic carries 40 fF on each output for the wire across the seven comparators, and the top level adds 25 fF a line for the same wire. The second is an overestimate of about 0.09 mW at tt and a little edge time. It is left in, because the phase rows hold with it and power meets its row.
+
+## 25. Operating point at ff_cold
+
+At ff_cold Newton fails on the converter's operating point, and ngspice's dynamic and then true gmin stepping took about 8 s at the start of every transient. The searches run one transient a trial, so at ff_cold the overload bench took 271 s and the model bench 232 s against about 100 s at the other corners (whole run at 6968536). With `gminsteps=10` in the `[spice]` options of signoff/wolvane.toml, ngspice tries spice3 gmin stepping in ten steps, which fails at once, and source stepping then finds the operating point in a third of the time. Every node printed at time zero on the whole converter at ff_cold (VAZ, VBN, the phase lines, T1, T4, TB4, tap 1, the inputs of comparator 4's stages) was the same to the last digit, and the overload and model benches at ff_cold gave the same figures as in the whole run, the model bench in 132 s of CPU against 232 s (`signoff sim signoff/wolvane.toml model overload --corner ff_cold -j 2`). Corners where Newton converges do not reach gmin stepping, so they are not touched.
