@@ -45,28 +45,25 @@ module wolvane_encoder_reset_tb;
   // Random values
   // ---------------------------------------------------------------------------
 
+  function automatic logic four_state();
+    case ($urandom(seed) % 4)
+      0:       return 1'bx;
+      1:       return 1'bz;
+      2:       return 1'b0;
+      default: return 1'b1;
+    endcase
+  endfunction
+
   function automatic logic [6:0] unknown_bits();
     logic [6:0] value;
-    for (int k = 0; k < 7; k++)
-      case ($urandom(seed) % 4)
-        0: value[k] = 1'bx;
-        1: value[k] = 1'bz;
-        2: value[k] = 1'b0;
-        3: value[k] = 1'b1;
-      endcase
+    for (int k = 0; k < 7; k++) value[k] = four_state();
     if (!$isunknown(value)) value[$urandom(seed) % 7] = 1'bx;
     return value;
   endfunction
 
   function automatic logic [2:0] any_state();
     logic [2:0] value;
-    for (int k = 0; k < 3; k++)
-      case ($urandom(seed) % 4)
-        0: value[k] = 1'bx;
-        1: value[k] = 1'bz;
-        2: value[k] = 1'b0;
-        3: value[k] = 1'b1;
-      endcase
+    for (int k = 0; k < 3; k++) value[k] = four_state();
     return value;
   endfunction
 

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from wolvane.waveform import MeasurementError
+from wolvane.waveform import MeasurementError, print_figures
 
 FINISH_REPORT  = "6_finish.rpt"
 DRC_REPORT     = "5_route_drc.rpt"
@@ -128,18 +128,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="flow_reports")
     parser.add_argument("reports", help="the flow's reports folder for the encoder")
     options = parser.parse_args(argv)
-    try:
-        lines = figures(options.reports)
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"error: internal {type(error).__name__}: {error}", file=sys.stderr)
-        return 3
-
-    for line in lines:
-        print(line)
-    return 0
+    return print_figures(lambda: figures(options.reports))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ from wolvane.kickback import tap_kick
 from wolvane.power import average_power_mw
 from wolvane.ramp import code_names, input_loading, measure_ramp, thermometer_names
 from wolvane.timing import decision_time
-from wolvane.waveform import MeasurementError, read
+from wolvane.waveform import MeasurementError, print_figures, read
 
 
 class Parser(argparse.ArgumentParser):
@@ -209,19 +209,10 @@ def parser():
 
 
 def main(argv=None):
-    try:
+    def produce():
         options = parser().parse_args(argv)
-        figures = options.handler(options)
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"error: internal {type(error).__name__}: {error}", file=sys.stderr)
-        return 3
-
-    for line in figures:
-        print(line)
-    return 0
+        return options.handler(options)
+    return print_figures(produce)
 
 
 if __name__ == "__main__":

@@ -75,6 +75,16 @@ def pyplot():
     return plt
 
 
+def finish(plt, figure, axis, xlabel, ylabel, path):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def transfer_plot(spec, path, vdd=1.8):
     plt = pyplot()
     result = measure_ramp(read(spec / "ramp/tt/ramp.txt"), vdd, skip=3)
@@ -95,14 +105,8 @@ def transfer_plot(spec, path, vdd=1.8):
     errors.plot(k, searched - ideal, "s", mfc="none", label="search, whole converter")
     errors.plot(k, modelled - ideal, "x", label="model")
     errors.axhline(0, color="k", linewidth=0.6)
-    errors.set_xlabel("transition")
-    errors.set_ylabel("error from ideal (mV)")
-    errors.legend(fontsize=7)
-    errors.grid(alpha=0.3)
     figure.suptitle("tt, 1.8 V, 27 C, 100 MS/s, extracted comparators", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(plt, figure, errors, "transition", "error from ideal (mV)", path)
 
 
 def offset_plot(spec, path):
@@ -113,13 +117,7 @@ def offset_plot(spec, path):
         values = samples(spec, "offset", corner, "offset_mv")
         axis.hist(values, bins=bins, histtype="step", linewidth=1.4,
                   label=f"{corner}, sigma {np.std(values, ddof=1):.2f} mV")
-    axis.set_xlabel("residual offset of comparator 4 (mV)")
-    axis.set_ylabel("samples of 30")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(plt, figure, axis, "residual offset of comparator 4 (mV)", "samples of 30", path)
 
 
 def decision_plot(spec, path):
@@ -135,13 +133,7 @@ def decision_plot(spec, path):
         axis.plot(span * 1e3, fitted, "-", color=line.get_color(), linewidth=0.8,
                   label=f"{corner}, tau {figures['tau_ns'] * 1e3:.0f} ps")
     axis.set_xscale("log")
-    axis.set_xlabel("overdrive (mV)")
-    axis.set_ylabel("PL rise to valid T (ns)")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(plt, figure, axis, "overdrive (mV)", "PL rise to valid T (ns)", path)
 
 
 def phase_plot(spec, path):

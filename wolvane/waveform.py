@@ -2,6 +2,7 @@
 # waveform.py    ngspice wrdata reader and level crossings
 # ==============================================================================
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,25 @@ class MeasurementError(Exception):
 # ------------------------------------------------------------------------------
 # Waveform table
 # ------------------------------------------------------------------------------
+
+def print_figures(produce):
+    """Print the lines that produce() returns, as a command's exit status.
+
+    A refused input exits 1 and anything unexpected 3, with one line on stderr
+    and no figure on stdout.
+    """
+    try:
+        lines = produce()
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        print(f"error: internal {type(error).__name__}: {error}", file=sys.stderr)
+        return 3
+    for line in lines:
+        print(line)
+    return 0
+
 
 class Waveform:
 
