@@ -166,6 +166,8 @@ The switched input draws charge through the source resistance, so the sampled di
 | ss_cold | 5.62 % | 33.6 kOhm |
 | ff_cold | 2.09 % | 93.6 kOhm |
 
+The pins at the clock edge are not quite what the input capacitors keep. The model takes its gain from comparator 7's trip point on the converter's shared pins (section 9), which gives a loss of 2.5 % at tt and 6.3 % at ss_cold, and that is the loss that the transition levels carry.
+
 The input pins take switching kicks from the input gates' charge at every phase edge, which a driver sees. With a steady input through 1 kOhm the pins move as the following table gives (pin_disturbance bench). The dip misses the project's own bound of 225 mV at every corner, and the input pfets' drain junctions, whose n-wells the pins tie, reach up to 516 mV forward. The residue at the sampling instant is what is left of the kicks when P1E falls.
 
 | Corner | Dip below the source (mV) | Rise above (mV) | Residue at sampling, common mode and differential (mV) | Junction forward bias (mV) |

@@ -182,7 +182,7 @@ The offset grew by a factor of 1.35 on the same seeds, which would take the 30-s
 
 ## 20. Model parameters that missed the slow corners
 
-The model's first block runs took the input gain from the input plates at the P1E fall with all seven comparators at +-150 mV, and the charge that the plates bring the taps from the latch inputs read at PL. At tt the model then lay within 0.56 mV of the whole converter, but at ss_cold the gap was 10.7 mV (`signoff sim signoff/wolvane.toml model --corner ss_cold`, at commit 65535e8 before the fix). At ss_cold the latch input at PL was -80 mV at a trip point, so it is not the quantity that the latch decides on there, and the plates' gain (0.971) was the same as in the converter while the converter's outer transitions lay 3 to 5 mV further out than the model put them. A search of comparator 7 with every other comparator on its input still gave the lone-pin trip point, so the difference comes from the shared pins, whose charge does not show at the plates' sampling instant.
+The model's first block runs took the input gain from the input plates at the P1E fall with all seven comparators at +-150 mV, and the charge that the plates bring the taps from the latch inputs read at PL. At tt the model then lay within 1.3 mV of the whole converter, but at ss_cold the gap was 10.7 mV (`signoff sim signoff/wolvane.toml model --corner ss_cold`, at commit b7a4767). At ss_cold the latch input at PL was -80 mV at a trip point, so it is not the quantity that the latch decides on there. Searching the comparators in halves with their partners on one input (commit 65535e8) took the gap at ss_cold to 6.6 mV. The plates' gain (0.971) was then the same as in the converter, while the converter's outer transitions lay 3 to 5 mV further out than the model put them. A search of comparator 7 with every other comparator on its input still gave the lone-pin trip point, so the difference comes from the shared pins, whose charge does not show at the plates' sampling instant.
 
 The block runs now measure every parameter as a trip point. Each half of the comparators is searched with its partner (comparator 8-k) on the same input, so its taps carry the converter's charge. Comparator 7 is searched once more with the seven pins joined into the converter's shared pins by bridges in the block deck, and the ratio of its two trip points is the gain. The memory is a third search after a level 50 mV lower. With the 60 uA tails the gaps are 0.56 mV at tt, 0.56 mV at ss_hot and 0.94 mV at ss_hot_lowrc (single-corner runs of the model bench, the last two with 75 uA tails), and the whole run gives every corner (README, results).
 
