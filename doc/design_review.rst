@@ -56,7 +56,8 @@ first cut's 6 and 19 mV.
      - Lockstep search of seven comparators in model_mc, five steps from a
        12 mV window, and the model fault aimed at model_agreement. Whole run
        at 6968536: 145.7 CPU minutes with model_mc at 39 s a sample and the
-       model fault at 19 minutes.
+       model fault at 19 minutes, and 139.4 CPU minutes at e0de8e7 with the
+       operating point at ff_cold found faster.
      - doc/cpu_budget.md, CI log total
    * - R5
      - The encoder never ran with the transistor circuit, so the capture of T

@@ -117,7 +117,7 @@ The project needs ngspice, xschem, Magic, Netgen and KLayout, Icarus Verilog, Ve
 | `make offset-compare` | runs the previous and the present trip search on the same samples, outside CI |
 | `make test` | the test command: netlists, layout and extraction, the pytest suite, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`.ci/run` installs what is missing and calls `make test` in a clean clone. A whole run took 30 minutes on 8 cores and 146 CPU minutes at commit 6968536 (`doc/cpu_budget.md`).
+`.ci/run` installs what is missing and calls `make test` in a clean clone. A whole run took 28 minutes on 8 cores and 139 CPU minutes at commit e0de8e7 (`doc/cpu_budget.md`).
 
 ## 4. Sign-off
 

@@ -28,8 +28,8 @@ The spec runs add up to 7495 s. The planted faults took 1232 s more: the exchang
 
 The searches share one method (design notes, sections 15 and 20): sources are altered rather than the circuit reset, the clock starts 4 ns early, and each trial is read at the capture edge. model_mc searches seven comparators in lockstep with one phase generator, five steps from a 12 mV window, and the model bench searches the whole converter's seven transitions in one sequence of eight conversions a trial. The extracted comparator is simulated with its parallel fingers joined (section 18). The encoder's bridges would have slowed the ramp by 70 % through ngspice's tighter transient tolerance, which the ramp deck sets back (section 22).
 
-After this run, `gminsteps=10` in the simulator options cut the operating point at ff_cold, where Newton fails, to a third (section 25). In single-corner runs the model bench at ff_cold took 132 s of CPU against 232 s, and the overload and model benches at ff_cold together finished in 140 s of wall-clock time against 271 s for the overload bench alone, with the same figures. About 8 CPU minutes of the run, from every search at ff_cold and from the model fault there, are expected to go, which would bring the whole run near 138 CPU minutes. That has not been measured in a whole run yet.
+After this run, `gminsteps=10` in the simulator options cut the operating point at ff_cold, where Newton fails, to a third (section 25). In single-corner runs the model bench at ff_cold took 132 s of CPU against 232 s, and the overload and model benches at ff_cold together finished in 140 s of wall-clock time against 271 s for the overload bench alone, with the same figures. The whole of CI at commit e0de8e7, the first run with the option, took 8273 s of user time and 93 s of system time, 139.4 CPU minutes, in 28 min 19 s on 8 cores (`.ci/run` in a clean clone under `/usr/bin/time -v`). Every figure of the specification's rows was the same as at 6968536, and the faults check took 691 s of wall-clock time against 768 s.
 
 ## 3. Open
 
-The offset bench (18.7 s against 12 s a sample), model_mc (39 s against 30 s) and the ramp (249 s against 180 s) are over the plan's figures per run, and the whole run is within 150 CPU minutes by 4 minutes before the operating-point change. `signoff/pending` lists this. The cheapest further cuts are fewer steps in model_mc's searches, whose 0.375 mV resolution is fine against the transitions row's 25 mV, and a model fault that moves a transition by less than 50 mV, which would spare the searches their widening.
+The offset bench (18.7 s against 12 s a sample), model_mc (39 s against 30 s) and the ramp (249 s against 180 s) are over the plan's figures per run, and the whole run is within 150 CPU minutes by 10 minutes (139.4 at e0de8e7). `signoff/pending` lists this. The cheapest further cuts are fewer steps in model_mc's searches, whose 0.375 mV resolution is fine against the transitions row's 25 mV, and a model fault that moves a transition by less than 50 mV, which would spare the searches their widening.
