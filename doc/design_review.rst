@@ -40,7 +40,9 @@ first cut's 6 and 19 mV.
        sigma at 2.6 to 2.85 mV against 3 mV.
      - serious
      - Stage gain near 3.3, PL at least 2.0 ns after P2 at ss_hot, all latch
-       pairs at 4/0.3. The coupling dividers are near 0.9. The input divider
+       pairs at 4/0.3. The tails were later cut from 75 to 60 uA for power
+       (design notes, section 19), which left a gain at PL of 2.1 to 2.7 at
+       ss_hot_lowrc and an offset sigma of 2.87 mV (whole run at 6968536). The coupling dividers are near 0.9. The input divider
        is 0.79, because C1 sets the input capacitor.
      - offset_sigma at three slow corners, gain_at_pl printed by the offset
        bench
@@ -58,7 +60,7 @@ first cut's 6 and 19 mV.
        at 6968536: 145.7 CPU minutes with model_mc at 39 s a sample and the
        model fault at 19 minutes, and 139.4 CPU minutes at e0de8e7 with the
        operating point at ff_cold found faster.
-     - doc/cpu_budget.md, CI log total
+     - The CPU budget, section 1, and the CI log's total
    * - R5
      - The encoder never ran with the transistor circuit, so the capture of T
        on the falling CLK edge was never simulated.
@@ -182,7 +184,7 @@ at commit 6968536, with the model, the encoder and the 60 uA tails.
        The full run took 81 CPU minutes with the layout's configuration, and
        the whole run with the model, the encoder and four faults at 6968536
        took 145.7, within the 150 of the whole specification.
-     - doc/cpu_budget.md, from the whole run
+     - The CPU budget, section 1, from the whole run
    * - D4
      - At tt the pins swing between 0.45 and 1.30 V at the phase edges, and
        are still 8 to 13 mV off at the sampling instant.
@@ -210,7 +212,8 @@ at commit 6968536, with the model, the encoder and the 60 uA tails.
        referred by the measured gain, stored noise on the coupling capacitors
        is added, and every corner converges by Newton (design notes, section
        7). res_high_po gives 0.99999 of the thermal noise of its resistance
-       (tests/test_resistor_noise.py). Full run: 1.070 mV at ss_hot_lowrc.
+       (tests/test_resistor_noise.py). Full run: 1.070 mV at ss_hot_lowrc, and
+       1.15 mV with the 60 uA tails (whole run at 6968536).
      - Stretch row noise, still missed and listed in signoff/pending
    * - D7
      - T4 sat at 0.76 V from the operating point until 4.6 ns at ss_cold.

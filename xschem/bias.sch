@@ -20,7 +20,8 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l2 lab=IBIAS}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l4 lab=VSS}
 T {5/0.5 diode for the 20 uA bench current.
-The 15/0.5 tails mirror 60 uA from it.} 400 60 0 0 0.2 0.2 {}
+The 15/0.5 tails mirror 60 uA from it, the
+least current that meets the power limit.} 400 60 0 0 0.2 0.2 {}
 
 T {VBN filter} 900 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=Rf W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}

@@ -28,7 +28,7 @@ The spec runs add up to 7495 s. The planted faults took 1232 s more: the exchang
 
 The searches share one method (design notes, sections 15 and 20): sources are altered rather than the circuit reset, the clock starts 4 ns early, and each trial is read at the capture edge. model_mc searches seven comparators in lockstep with one phase generator, five steps from a 12 mV window, and the model bench searches the whole converter's seven transitions in one sequence of eight conversions a trial. The extracted comparator is simulated with its parallel fingers joined (section 18). The encoder's bridges would have slowed the ramp by 70 % through ngspice's tighter transient tolerance, which the ramp deck sets back (section 22).
 
-After this run, `gminsteps=10` in the simulator options cut the operating point at ff_cold, where Newton fails, to a third (section 25). In single-corner runs the model bench at ff_cold took 132 s of CPU against 232 s, and the overload and model benches at ff_cold together finished in 140 s of wall-clock time against 271 s for the overload bench alone, with the same figures. The whole of CI at commit e0de8e7, the first run with the option, took 8273 s of user time and 93 s of system time, 139.4 CPU minutes, in 28 min 19 s on 8 cores (`.ci/run` in a clean clone under `/usr/bin/time -v`). Every figure of the specification's rows was the same as at 6968536, and the faults check took 691 s of wall-clock time against 768 s.
+After this run, `gminsteps=10` in the simulator options cut the operating point at ff_cold, where Newton fails, to a third (section 25). In single-corner runs the model bench at ff_cold took 132 s of CPU against 232 s, and the overload and model benches at ff_cold together finished in 140 s of wall-clock time against 271 s for the overload bench alone, with the same figures. The whole of CI at commit e0de8e7, the first run with the option, took 8273 s of user time and 93 s of system time, 139.4 CPU minutes, in 28 min 19 s on 8 cores (`.ci/run` in a clean clone under `/usr/bin/time -v`). Every figure of the specification's rows was the same as at 6968536, and the faults check took 691 s of wall-clock time against 768 s. The same CI at commit 2c72da2, which changed only documents and the reasons in signoff/pending, took 136.4 CPU minutes (8090 s user, 93 s system) in 27 min 23 s.
 
 ## 3. Open
 

@@ -159,7 +159,7 @@ The ramp at tt read 2.98 mW on the schematic of the first cut and 4.02 mW with t
 
 ## 17. Crossing runs
 
-`make crossings` at commit b8852a9 (doc/crossings.md, extracted comparator) met every row at the ten crossing corners and at ss_cold_lowrc for the outer trip points, except phase_amplify, which read 1.08 to 2.14 ns against its 2.0 ns. That row bounds the amplify time at ss_hot and ss_hot_lowrc only, because the amplify delay is made of long devices that slow down with the preamplifiers, and the preamplifiers settle slowest there. At the fast crossings the delay is short and the preamplifiers are faster too, and the decision and overload rows hold at every crossing (decision time at most 1.84 ns at ss_cold_lowrc, no wrong decision, input memory at most 2.06 mV). No corner was added to `signoff/wolvane.toml`.
+`make crossings` at commit b8852a9 (the crossing runs, extracted comparator) met every row at the ten crossing corners and at ss_cold_lowrc for the outer trip points, except phase_amplify, which read 1.08 to 2.14 ns against its 2.0 ns. That row bounds the amplify time at ss_hot and ss_hot_lowrc only, because the amplify delay is made of long devices that slow down with the preamplifiers, and the preamplifiers settle slowest there. At the fast crossings the delay is short and the preamplifiers are faster too, and the decision and overload rows hold at every crossing (decision time at most 1.84 ns at ss_cold_lowrc, no wrong decision, input memory at most 2.06 mV). No corner was added to `signoff/wolvane.toml`.
 
 ## 18. Extracted runs 2.8 times slower than the schematic
 
@@ -188,7 +188,7 @@ The block runs now measure every parameter as a trip point. Each half of the com
 
 ## 21. Taps far from settled at PL
 
-The reference gates' 60/0.15 pfets couple each P2B fall into the taps, and every tap dips by about 250 mV at the start of amplify. At tt the taps are still 60 to 80 mV below their DC values when PL rises (a copy of the model's converter deck at commit 08c6edd with the phase edges and taps printed). The comparators still trip within a few mV of the ideal levels, because the dip is the same at tap k and tap 8-k, which sit at mirror positions of the ladder, so it cancels in each comparator's reference difference. The first circuit fault planted for the model exchanged taps 2 and 3 at the ladder in the top level. The DC tap differences of comparators 2, 3, 5 and 6 moved by 25 mV, but their transitions moved by less than 1.2 mV, because the dip is deeper at tap 3's position than at tap 2's and made up most of the exchange by the time the latch decided. The planted fault is now an exchanged reference pair on comparator 2, which the model bench catches with a gap of 192 to 200 mV at every corner (the faults check of the whole run at 6968536).
+The reference gates' 60/0.15 pfets couple each P2B fall into the taps, and every tap dips by about 250 mV at the start of amplify. At tt taps 2 and 6 are still 64 mV below their DC values when PL rises. Both figures come from copies of the model's converter deck at commit 264f92d (extracted comparator, 75 uA tails) with the taps printed at the phase edges, the dip with the tap exchange below applied and the 64 mV without it. The comparators still trip within a few mV of the ideal levels, because the dip is the same at tap k and tap 8-k, which sit at mirror positions of the ladder, so it cancels in each comparator's reference difference. The first circuit fault planted for the model exchanged taps 2 and 3 at the ladder in the top level. The DC tap differences of comparators 2, 3, 5 and 6 moved by 25 mV, but their transitions moved by less than 1.2 mV, because the dip is deeper at tap 3's position than at tap 2's and made up most of the exchange by the time the latch decided. The planted fault is now an exchanged reference pair on comparator 2, which the model bench catches with a gap of 192 to 200 mV at every corner (the faults check of the whole run at 6968536).
 
 The comparators' thresholds thus rest on the symmetry of the ladder and its loads as much as on settled taps. No row of the specification misses on it, and the outer trip points hold at 0.85 and 0.95 V input common mode (the project's row outer_trip_common_mode). Decoupling each tap, or gating smaller reference pfets, would take the dip down, but both change the drawn comparator or its loads, and neither is done in this issue. It is listed in signoff/pending.
 
@@ -207,3 +207,8 @@ The phase generator's schematic carries 40 fF on each output for the wire across
 ## 25. Operating point at ff_cold
 
 At ff_cold Newton fails on the converter's operating point, and ngspice's dynamic and then true gmin stepping took about 8 s at the start of every transient. The searches run one transient a trial, so at ff_cold the overload bench took 271 s and the model bench 232 s against about 100 s at the other corners (whole run at 6968536). With `gminsteps=10` in the `[spice]` options of signoff/wolvane.toml, ngspice tries spice3 gmin stepping in ten steps, which fails at once, and source stepping then finds the operating point in a third of the time. Every node printed at time zero on the whole converter at ff_cold (VAZ, VBN, the phase lines, T1, T4, TB4, tap 1, the inputs of comparator 4's stages) was the same to the last digit, and the overload and model benches at ff_cold gave the same figures as in the whole run, the model bench in 132 s of CPU against 232 s (`signoff sim signoff/wolvane.toml model overload --corner ff_cold -j 2`). Corners where Newton converges do not reach gmin stepping, so they are not touched.
+
+## 26. Block runs that measured the wrong circuit
+
+Two faults of the model's own block deck were found in single-corner runs of the model bench. The bridges that join the pins into the shared pins are set by `alter`, but every inclusion of the lockstep search began with `reset`, which undoes every alter, so the shared-pin search ran on separate pins and gave an input gain of exactly 1 at tt. Only the first inclusion now resets the circuit and moves the clock. The decision test then put all seven comparators at their own trip points ± their overdrives, where their partners bring the taps no charge, while the trip points had been found with the partners on the same input. At tt comparator 2 at 1 mV below its trip point sat above its trip point without that charge and made no decision, and the run failed. Comparators 5 to 7 now take the inputs of 3 to 1 in the decision test, as in the first half of the search, and only comparators 1 to 4 are timed.
+
