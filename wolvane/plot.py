@@ -12,17 +12,21 @@ from wolvane.ramp import measure_ramp
 from wolvane.waveform import MeasurementError, read
 
 
+def transfer_axis(axis, result):
+    axis.step(result.samples * 1e3, result.codes, where="mid", color="tab:blue")
+    axis.set_xlabel("VINP - VINN at the source (mV)")
+    axis.set_ylabel("code")
+    axis.set_yticks(range(len(result.counts)))
+    axis.grid(alpha=0.3)
+
+
 def ramp_figure(result, title, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (transfer, dnl) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
-    transfer.step(result.samples * 1e3, result.codes, where="mid", color="tab:blue")
-    transfer.set_xlabel("VINP - VINN at the source (mV)")
-    transfer.set_ylabel("code")
-    transfer.set_yticks(range(8))
-    transfer.grid(alpha=0.3)
+    transfer_axis(transfer, result)
 
     dnl.stem(range(1, 1 + len(result.dnl)), result.dnl, basefmt="k-")
     dnl.axhline(0.5, color="grey", linestyle="--", linewidth=0.8)

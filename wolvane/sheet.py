@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from wolvane.plot import transfer_axis
 from wolvane.ramp import measure_ramp
 from wolvane.waveform import MeasurementError, read
 
@@ -94,11 +95,7 @@ def transfer_plot(spec, path, vdd=1.8):
     ideal = result.ideal * 1e3
 
     figure, (transfer, errors) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
-    transfer.step(result.samples * 1e3, result.codes, where="mid", color="tab:blue")
-    transfer.set_xlabel("VINP - VINN at the source (mV)")
-    transfer.set_ylabel("code")
-    transfer.set_yticks(range(8))
-    transfer.grid(alpha=0.3)
+    transfer_axis(transfer, result)
 
     k = np.arange(1, 8)
     errors.plot(k, result.transitions * 1e3 - ideal, "o", label="ramp, code density")
