@@ -231,10 +231,11 @@ at commit 6968536, with the model, the encoder and the 60 uA tails.
 
 A third review read the drawn converter at commit 665755d with its runs and
 found E1 to E9, and a fourth read the revised front-end plan and found F1 to
-F4. The table below holds each finding with its failing case as the review
-gave it, the fix taken and what covers it. "Whole run" is the whole sign-off
-run at commit f0d30ff (``.ci/run`` in a clean clone), whose figures the README
-and the datasheet give.
+F4. A comparison of Magic's extraction as written with the joined netlist
+found G1. The table below holds each finding with its failing case as the
+review gave it, the fix taken and what covers it. "Whole run" is the whole
+sign-off run at commit f0d30ff (``.ci/run`` in a clean clone), whose figures
+the README and the datasheet give.
 
 .. list-table::
    :header-rows: 1
@@ -381,3 +382,10 @@ and the datasheet give.
        of up to 100 ps, and the model fault moves a transition by 25 mV
        rather than 200. Whole run: 174.9 CPU minutes (doc/cpu_budget.md).
      - The whole run's CPU time
+   * - G1
+     - Benches join fingers into wide devices, which the kit's width bins
+       give more current; the drawn fingers give 2.95 mV offset sigma at
+       ss_hot_lowrc.
+     - serious
+     - None yet; the datasheet states the smaller margin.
+     - Pending row crossing-offset
