@@ -383,9 +383,8 @@ the README and the datasheet give.
        rather than 200. Whole run: 174.9 CPU minutes (doc/cpu_budget.md).
      - The whole run's CPU time
    * - G1
-     - Benches join fingers into wide devices, which the kit's width bins
-       give more current; the drawn fingers give 2.95 mV offset sigma at
-       ss_hot_lowrc.
+     - Fingers joined into wide devices fall in wider width bins: drawn, the
+       gain at PL at ss_hot_lowrc is 1.87 to 2.40, not 2.69 to 3.47.
      - serious
-     - None yet; the datasheet states the smaller margin.
+     - None yet; datasheet section 4 compares both.
      - Pending row crossing-offset

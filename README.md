@@ -38,7 +38,7 @@ The encoder replaces each thermometer bit by the majority of itself and its neig
 
 ## 2. Results
 
-The figures below come from the whole sign-off run at commit f0d30ff (`.ci/run` in a clean clone, which runs `make test` and `signoff run` on every configuration, on 8 cores). Every bench ran the drawn comparator, extracted by Magic through `signoff extract` with its parallel fingers joined, while the ladder, the bias and the phase generator are schematics with estimated wire loads at the top level. The kit's models are binned by device width, so each joined device is simulated as a single wide transistor, and the figures read more tail current and gain, a smaller offset and a faster decision than the drawn fingers give. signoff prints these rows as "met on the schematic" and notes that the ladder, the bias, the phase generator and the kit cells of the benches were simulated with no layout extracted. The worst corner is given. Benches drive the inputs through 1 kOhm, the references through 10 Ohm and CLK through a kit inverter, and load T1..T7 with a kit inverter input. Transition levels are referred to the source voltage behind the 1 kOhm.
+The figures below come from the whole sign-off run at commit f0d30ff (`.ci/run` in a clean clone, which runs `make test` and `signoff run` on every configuration, on 8 cores). Every bench ran the drawn comparator, extracted by Magic through `signoff extract` with its parallel fingers joined, while the ladder, the bias and the phase generator are schematics with estimated wire loads at the top level. The kit's models are binned by device width, so each joined device is simulated as a single wide transistor, and the figures read more tail current and gain and a faster decision than the drawn fingers give (datasheet, section 4, with runs on the fingers as drawn). signoff prints these rows as "met on the schematic" and notes that the ladder, the bias, the phase generator and the kit cells of the benches were simulated with no layout extracted. The worst corner is given. Benches drive the inputs through 1 kOhm, the references through 10 Ohm and CLK through a kit inverter, and load T1..T7 with a kit inverter input. Transition levels are referred to the source voltage behind the 1 kOhm.
 
 | Row | Figure | Limit | Worst corner | Source |
 |---|---|---|---|---|

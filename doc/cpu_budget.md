@@ -2,7 +2,7 @@
 
 ## 1. Whole run
 
-The whole sign-off run is budgeted at 150 CPU minutes, so that CI ends within 120 minutes on a machine of 2 cores, and the quiet front end was planned at 120. The times below are from the whole run at commit f0d30ff, with the bootstrapped sampler, the bypassed taps, the retuned preamplifiers and latch, and the comparator drawn to them. It ran as `.ci/run` in a clean clone on 8 cores, under `/usr/bin/time -v`, which gave 10385 s of user time and 107 s of system time for the whole of CI (build, layout, extraction, the pytest suite and `signoff run` on both configurations), 174.9 CPU minutes, in 31 min 44 s of wall-clock time. The run is over both figures, by 25 minutes against 150 and 55 against 120, and `signoff/pending` lists it. The same CI on commit 4566bb6, which changed only documents and the pending list, took 179.4 CPU minutes (10652 s user, 114 s system) in 33 min 33 s. At these figures a 2-core machine needs about 90 minutes for the parallel part, plus the serial build and flow, so CI is expected to end within its 120 minutes there. That has not been run.
+The whole sign-off run is budgeted at 150 CPU minutes, so that CI ends within 120 minutes on a machine of 2 cores, and the quiet front end was planned at 120. The times below are from the whole run at commit f0d30ff, with the bootstrapped sampler, the bypassed taps, the retuned preamplifiers and latch, and the comparator drawn to them. It ran as `.ci/run` in a clean clone on 8 cores, under `/usr/bin/time -v`, which gave 10385 s of user time and 107 s of system time for the whole of CI (build, layout, extraction, the pytest suite and `signoff run` on both configurations), 174.9 CPU minutes, in 31 min 44 s of wall-clock time. The run is over both figures, by 25 minutes against 150 and 55 against 120, and `signoff/pending` lists it. The same CI on commit 4566bb6, which changed only documents and the pending list, took 179.4 CPU minutes (10652 s user, 114 s system) in 33 min 33 s, and the same on commit 2a9f5d7, which again changed only documents and the pending list, 178.1 CPU minutes (10573 s user and 113 s system from the shell's `time`) in 36 min 57 s. At these figures a 2-core machine needs about 90 minutes for the parallel part, plus the serial build and flow, so CI is expected to end within its 120 minutes there. That has not been run.
 
 Each bench's time in the following table is the span between the first and the last write of its run folder, so it is the wall-clock time of one single-threaded run with seven others beside it, and includes the post script. The last column gives the same bench in the run at 6968536, before the rework.
 

@@ -19,7 +19,7 @@ Each comparator is an auto-zeroed preamplifier-plus-latch comparator. In the hig
   T1..T7 ── wolvane_encoder (sky130_fd_sc_hd) ── D[2:0]
 ```
 
-Comparator k compares tap k with tap 8-k, so Tk is high when VINP - VINN exceeds (k-4) x 50 mV. The analog macro is built at transistor level in nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The comparator is drawn in Magic and every figure below that involves it is simulated on its extracted netlist with its parallel fingers joined into one device each, while the ladder, the bias and the phase generator are simulated from their schematics with estimated wire loads. The kit's models are binned by device width, so each joined device is simulated as a single wide transistor, and the figures read more tail current and gain, a smaller offset and a faster decision than the drawn fingers give. The encoder is synthesisable SystemVerilog taken through the kit's OpenROAD flow on sky130_fd_sc_hd.
+Comparator k compares tap k with tap 8-k, so Tk is high when VINP - VINN exceeds (k-4) x 50 mV. The analog macro is built at transistor level in nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The comparator is drawn in Magic and every figure below that involves it is simulated on its extracted netlist with its parallel fingers joined into one device each, while the ladder, the bias and the phase generator are simulated from their schematics with estimated wire loads. The kit's models are binned by device width, so each joined device is simulated as a single wide transistor, and the figures read more tail current and gain and a faster decision than the drawn fingers give (section 4). The encoder is synthesisable SystemVerilog taken through the kit's OpenROAD flow on sky130_fd_sc_hd.
 
 Every figure in this datasheet comes from the whole sign-off run at commit f0d30ff (`.ci/run` in a clean clone, which runs `make test`), unless it names another run. Transition levels are referred to the source voltage behind the benches' 1 kOhm input resistors, never to the pins.
 
@@ -84,7 +84,19 @@ The following table gives every row of the specification with its limit, the fig
 | 125 MS/s DNL (goal) | within +-0.5 LSB | 0.024 LSB | ss_hot | transistors, extracted |
 | Input-referred noise (goal) | at most 1 mV rms | 1.024 mV, missed | ss_hot_lowrc | estimate from .noise, extracted |
 
-The offset sigma meets its row, at 1.90 and 2.32 mV on two seed sets of 30 samples at ss_hot_lowrc on the joined netlist (the second from `make offset-seeds`, in the record Wolvane offset on a second seed set). The drawn fingers give less gain, so the margin is smaller than those figures show. The gain from the input to the latch at PL is 2.8 to 3.3 at ss_hot_lowrc, 5.4 to 6.3 at ss_hot and 6.5 to 8.1 at ss_cold (offset bench, 30 samples each). At ss_hot_lowrc the extracted wiring on the plates and the stage inputs takes the plate divider to 0.50 and each coupling divider to about 0.75, where the schematic gives 5.1 to 6.6 (design notes, sections 28 and 32).
+The offset sigma meets its row, at 1.90 and 2.32 mV on two seed sets of 30 samples at ss_hot_lowrc on the joined netlist (the second from `make offset-seeds` at commit 18db336, in the record Wolvane offset on a second seed set). The gain from the input to the latch at PL is 2.8 to 3.3 at ss_hot_lowrc, 5.4 to 6.3 at ss_hot and 6.5 to 8.1 at ss_cold (offset bench, 30 samples each). At ss_hot_lowrc the extracted wiring on the plates and the stage inputs takes the plate divider to 0.50 and each coupling divider to about 0.75, where the schematic gives 5.1 to 6.6 (design notes, sections 28 and 32).
+
+The drawn fingers give less current and gain than the joined netlist. The following table compares the two in single-bench runs on a copy of the project at commit 2a9f5d7: "Joined" with the configuration as committed, "Drawn" with the comparator's `extracted` key set to Magic's netlist as written, every finger its own device. The offset and gain rows use the project's two seed sets, the CI seeds and seed 1 (`signoff sim signoff/wolvane.toml offset --corner ss_hot_lowrc`, with `--samples 30 --seed 1` for the second, and `crossings/crossings.toml` for ss, 1.62 V, -20 C with low passives); the tails come from power_split and the decision time from the decision bench. The joined runs repeat the whole run's 1.90 mV and the second seed set's 2.32 mV.
+
+| Figure | Corner | Joined | Drawn |
+|---|---|---|---|
+| Preamplifier tails, 14 (mW) | tt | 1.604 | 1.324 |
+| Gain at PL, 60 samples | ss_hot_lowrc | 2.69 to 3.47 | 1.87 to 2.40 |
+| Offset sigma, two seed sets (mV) | ss_hot_lowrc | 1.90, 2.32 | 2.06, 1.99 |
+| Offset sigma, two seed sets (mV) | ss, 1.62 V, -20 C, low passives | 1.99, 2.19 | 1.72, 2.84 |
+| Decision time at 1 mV (ns) | ss_hot_lowrc | 1.97 | 2.09 |
+
+A run outside the project, on the whole converter with other seeds, whose output the project does not keep, read an offset sigma of 2.95 mV at ss_hot_lowrc and 3.19 mV at ss, 1.62 V, -20 C with low passives on the fingers as drawn. The row is met on both netlists at the project's corners, but the margin on the drawn fingers is smaller and less certain than the joined figures show.
 
 The ramp at each corner gives the figures in the following table. The transitions are read from the code density of 200 conversions on a 2 mV grid, so each carries up to 1 mV of the grid, and they are referred to the source, so they carry the gain lost through the source's 1 kOhm (section 6).
 
@@ -263,9 +275,9 @@ The comparator covers 5091 um2 (`layout/comparator.tcl`, drawn by Magic). Its ha
 ## 14. Known limitations
 
 - The bootstrap's rail-level terminal pairs exceed the supply by 50 to 57 mV for 60 to 80 ps at the phase edges, against the project's own bound of 0 mV (section 4).
-- The gain at PL at ss_hot_lowrc is 2.8 to 3.3 on the extracted comparator, against the plan's 4.3, and the offset sigma there is 1.90 mV on the CI seeds and 2.32 mV on the second seed set.
+- The gain at PL at ss_hot_lowrc is 2.8 to 3.3 on the extracted comparator with its fingers joined, and 1.9 to 2.4 on the fingers as drawn (section 4), against the plan's 4.3, and the offset sigma there is 1.90 mV on the CI seeds and 2.32 mV on the second seed set.
 - The input loses up to 9.5 % of its gain through a 1 kOhm source at the slow corners at 100 MS/s, and 24 % at 125 MS/s at ss_cold (section 6).
 - The noise goal is missed at ss_hot_lowrc (section 12).
-- At the crossings of the ranges (doc/crossings.md), the decision time at 1 mV is 3.13 ns and the input memory 3.56 mV at ss, 1.62 V, -20 C with low passives, and the input gate measures 11.5 kOhm at fs, 1.62 V, 85 C, where its bootstrap lifts the gate by only 0.86 V. At ss, 1.62 V, -20 C with low passives the offset sigma of the comparator as drawn, with every finger its own device, was measured at 3.19 mV, above the specification's 3 mV (30 mismatch samples on seeds other than the project's, in a run whose output the project does not keep).
+- At the crossings of the ranges (doc/crossings.md), the decision time at 1 mV is 3.13 ns and the input memory 3.56 mV at ss, 1.62 V, -20 C with low passives, and the input gate measures 11.5 kOhm at fs, 1.62 V, 85 C, where its bootstrap lifts the gate by only 0.86 V. At ss, 1.62 V, -20 C with low passives the offset sigma of the comparator as drawn, with every finger its own device, reads 1.72 and 2.84 mV on the project's two seed sets, and a run outside the project on other seeds read 3.19 mV, above the specification's 3 mV (section 4).
 - The taps' bypass takes 35 MIM capacitors of 30x30 um, about 31,500 um2, which the ladder's layout must hold.
 - Only the comparator is drawn. The ladder, the bias and the phase generator are simulated with estimated wire loads.

@@ -320,3 +320,7 @@ model_mc now searches every comparator on its own input in one search of three s
 - With the taps bypassed the kickback bench read 0.055 mV, and signoff took so small a figure for one printed in volts and failed the row (whole run at 717e42f). The bench now marks tap_kick_mv as printed in mV.
 - The tg_resistance bench first read the boost on one comparator driven by ideal phases with 100 ps edges and its pins straight from a source. It gave 1.22 V and 2.08 kOhm at ss_cold, and the converter's own bootstrap reached about the same. It now reads the boost on comparator 4 of the whole converter in its fixture, with its phase generator, the clock through a kit inverter and the pins through 1 kOhm, which gives 1.21 V and 2.14 kOhm at ss_cold (`signoff sim signoff/wolvane.toml tg_resistance --corner ss_cold` at commit 3542c87) and costs 27 s of CPU against 3 s.
 - The gain helper's kickback runs on the schematic before the taps were bypassed read 11.8 mV at ff_cold against 10 mV, because P1 rose 1 to 4 ps later in the run with LATCH_EN low while the taps slewed 2 to 10 mV/ps. With the bypass the taps barely slew, and the same bench reads at most 0.055 mV.
+
+## 36. Fingers joined into wider width bins
+
+The benches take Magic's extraction with parallel fingers summed into one device (section 18), and the kit's nfet_01v8 and pfet_01v8 models are binned by width: at l = 0.5 um the 2.5 um fingers of a preamplifier tail fall in the 2 to 3 um bin, and the joined 15 um tail in the 7 um and wider one. The joined netlist therefore carries more tail current than the drawn one. In single-bench runs on a copy at commit 2a9f5d7 with the unjoined netlist, the 14 tails take 1.324 mW at tt against 1.604 mW joined (power_split), the gain at PL at ss_hot_lowrc is 1.87 to 2.40 against 2.69 to 3.47, and the decision at 1 mV takes 2.09 ns against 1.97 ns. The offset sigma reads 1.72 to 2.84 mV drawn against 1.90 to 2.32 mV joined over two seed sets and two corners (datasheet, section 4). No fix is in yet: the documents state which netlist each figure comes from, and the crossing's figure is listed in signoff/pending. Joining the fingers as one device with m set to their count, each of the drawn width, would keep their bin, but it has not been tried.
