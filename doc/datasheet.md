@@ -96,7 +96,7 @@ The drawn fingers give less current and gain than the joined netlist. The follow
 | Offset sigma, two seed sets (mV) | ss, 1.62 V, -20 C, low passives | 1.99, 2.19 | 1.72, 2.84 |
 | Decision time at 1 mV (ns) | ss_hot_lowrc | 1.97 | 2.09 |
 
-A run outside the project, on the whole converter with other seeds, whose output the project does not keep, read an offset sigma of 2.95 mV at ss_hot_lowrc and 3.19 mV at ss, 1.62 V, -20 C with low passives on the fingers as drawn. The row is met on both netlists at the project's corners, but the margin on the drawn fingers is smaller and less certain than the joined figures show.
+A run outside the project, on the whole converter with other seeds, whose output the project does not keep, read an offset sigma of 2.95 mV at ss_hot_lowrc and 3.19 mV at ss, 1.62 V, -20 C with low passives on the fingers as drawn. The row is met on both netlists at the project's corners, but the drawn fingers' sigma reaches 2.84 mV at that crossing on the project's seeds and 2.95 to 3.19 mV in the outside run, so the drawn comparator's margin is smaller than the joined figures show.
 
 The ramp at each corner gives the figures in the following table. The transitions are read from the code density of 200 conversions on a 2 mV grid, so each carries up to 1 mV of the grid, and they are referred to the source, so they carry the gain lost through the source's 1 kOhm (section 6).
 
